@@ -1,5 +1,5 @@
 # Sakavel: build, simulate and test.
-#   make build      the sequencer for co-simulation (build/rtl/seq_cosim.vvp)
+#   make build      the sequencer for co-simulation and the drawn core (build/gds)
 #   make sim        the main job: the whole column at typical (column_job)
 #   make sim BENCH=cds_settle CORNER=slow_cold   one bench at one corner
 #   make test       sign-off: every configuration in signoff/, then the pending list
@@ -12,14 +12,24 @@ CORNER ?= typical
 CONFIGS := signoff/sakavel.toml signoff/ls.toml
 
 RTL := rtl/seq.sv rtl/seq_cosim.sv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
 .PHONY: build sim test lint seq-reset clean
 
-build: build/rtl/seq_cosim.vvp
+build: build/rtl/seq_cosim.vvp $(LAYOUTS)
 
 build/rtl/seq_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# each layout script writes build/gds/CELL.gds itself; a script that fails
+# or writes nothing fails the build
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
 
 sim: build
 	signoff sim signoff/sakavel.toml $(BENCH) --corner $(CORNER)

@@ -70,7 +70,7 @@
 * stepping failed at fast_hot without them). The rebuilt booster loops get
 * nodesets on both sides of their break (inner nodesets misled the solver).
 .subckt otan VDDA VSS INP INN OUT IB IB_BN IB_BP
-x1 VDDA VSS INP INN OUT IB IB_BN IB_BP ota
+x1 VDDA VSS INP INN OUT IB IB_BN IB_BP VSS VDDA ota
 .nodeset v(x1.a)=0.45 v(x1.b)=0.45 v(x1.tl)=1.5 v(x1.gb)=1.27 v(x1.vbn)=0.8 v(x1.vbnc)=1.26 v(x1.var)=0.46
 .nodeset v(x1.c)={vdd-0.3} v(x1.cp)={vdd-0.3} v(x1.d)={vdd-0.84} v(x1.gp)={vdd-1.21} v(x1.vbp2)={vdd-1.21}
 .nodeset v(IB)={vdd-0.9} v(IB_BN)={vdd-0.9} v(IB_BP)={vdd-0.9}
@@ -274,7 +274,7 @@ E_c21  c_21   0 xq21.x1.c   0 1
 E_d21  d_21   0 xq21.x1.d   0 1
 
 * boost_p loop at OUT 0.8 V: booster out -> break -> MC2 gate; MC2 source B -> booster INN
-xbp08  vdda 0 ibq_bp08 a_08 b_bp08 oa_bp08 boost_p
+xbp08  vdda 0 ibq_bp08 a_08 b_bp08 oa_bp08 0 vdda boost_p
 Ibq_bp08 ibq_bp08 0 2u
 Vi_bp08 ob_bp08 oa_bp08 dc 0 ac 1
 Ii_bp08 0 ob_bp08 dc 0 ac 0
@@ -282,7 +282,7 @@ XMC2_bp08 o_08 ob_bp08 b_bp08 0 sg13_hv_nmos w=7u l=1u ng=1
 XMN2_bp08 b_bp08 vbn_08 0 0 sg13_hv_nmos w=23u l=4u ng=23
 XMI2_bp08 b_bp08 in_08 tl_08 tl_08 sg13_hv_pmos w=90u l=0.5u ng=20
 * boost_p loop at OUT 2.1 V
-xbp21  vdda 0 ibq_bp21 a_21 b_bp21 oa_bp21 boost_p
+xbp21  vdda 0 ibq_bp21 a_21 b_bp21 oa_bp21 0 vdda boost_p
 Ibq_bp21 ibq_bp21 0 2u
 Vi_bp21 ob_bp21 oa_bp21 dc 0 ac 1
 Ii_bp21 0 ob_bp21 dc 0 ac 0
@@ -290,14 +290,14 @@ XMC2_bp21 o_21 ob_bp21 b_bp21 0 sg13_hv_nmos w=7u l=1u ng=1
 XMN2_bp21 b_bp21 vbn_21 0 0 sg13_hv_nmos w=23u l=4u ng=23
 XMI2_bp21 b_bp21 in_21 tl_21 tl_21 sg13_hv_pmos w=90u l=0.5u ng=20
 * boost_n loop at OUT 0.8 V: booster out -> break -> MP6 gate; MP6 source CP -> booster INN
-xbn08  vdda 0 ibq_bn08 c_08 cp_bn08 oa_bn08 boost_n
+xbn08  vdda 0 ibq_bn08 c_08 cp_bn08 oa_bn08 0 vdda boost_n
 Ibq_bn08 ibq_bn08 0 2u
 Vi_bn08 ob_bn08 oa_bn08 dc 0 ac 1
 Ii_bn08 0 ob_bn08 dc 0 ac 0
 XMP6_bn08 o_08 ob_bn08 cp_bn08 vdda sg13_hv_pmos w=9u l=0.8u ng=1
 XMP4_bn08 cp_bn08 d_08 vdda vdda sg13_hv_pmos w=6u l=1u ng=1
 * boost_n loop at OUT 2.1 V
-xbn21  vdda 0 ibq_bn21 c_21 cp_bn21 oa_bn21 boost_n
+xbn21  vdda 0 ibq_bn21 c_21 cp_bn21 oa_bn21 0 vdda boost_n
 Ibq_bn21 ibq_bn21 0 2u
 Vi_bn21 ob_bn21 oa_bn21 dc 0 ac 1
 Ii_bn21 0 ob_bn21 dc 0 ac 0

@@ -8,8 +8,8 @@
 * the PMOS diode on IB, so with no IB current every device is off.
 * Current from VDDA: two folding sources 2 + 2 + one bias leg 1 = 5 uA
 * (the tail's 2 uA is drawn through the folding sources).
-* Ports: VDDA VSS IB INP INN OUT
-.subckt boost_n VDDA VSS IB INP INN OUT
+* Power-down (PD high, PDB low): the bias gates and OUT go to their off rails.
+.subckt boost_n VDDA VSS IB INP INN OUT PD PDB
 * --- bias ---
 XMPD  IB   IB   VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1   $ IB diode: 2 uA at 0.5 uA/um
 XMPL  VNT  IB   VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1   $ bias leg 0.5 uA (quarter unit)
@@ -32,6 +32,11 @@ XMN4  OUT  N1   VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1   $ mirror output 1 uA
 *     amplify loops' crossovers and well below the cascode-source pole: local PM
 *     about 76 deg ---
 XCC   OUT  VDDA cap_cmim w=10u l=10u                    $ about 150 fF to VDDA (the cascode's source follows VDDA)
+* --- power-down pulls: minimum devices, off in operation ---
+XMQI  IB   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ IB diode gate to VDDA
+XMQC  VPC  PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ cascode gate to VDDA
+XMQO  OUT  PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ OUT to VDDA: the OTA's PMOS cascode off
+XMQT  VNT  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ tail gate to VSS
 CW1   VNT  VSS  20f                                     $ wire load
 CW2   VPC  VSS  20f                                     $ wire load
 CW3   IB   VSS  20f                                     $ wire load

@@ -7,8 +7,8 @@
 * Bias: IB sinks 2 uA (bias block, IB_BP); everything here is mirrored from
 * the PMOS diode on IB, so with no IB current every device is off.
 * Current from VDDA: tail 2 + two cascode branches 1 + 1 + bias leg 1 = 5 uA.
-* Ports: VDDA VSS IB INP INN OUT
-.subckt boost_p VDDA VSS IB INP INN OUT
+* Power-down (PD high, PDB low): the bias gates and OUT go to their off rails.
+.subckt boost_p VDDA VSS IB INP INN OUT PD PDB
 * --- bias ---
 XMPD  IB   IB   VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1   $ IB diode: 2 uA at 0.5 uA/um, L=2u for mirror accuracy
 XMPT  T    IB   VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1   $ tail 2 uA, 1:1 copy of the IB diode
@@ -30,6 +30,11 @@ XMP4  OUT  N1   VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1   $ mirror output 1 uA
 *     amplify loops' (2 and 7.5 MHz) so the doublet settles fast, and well below the
 *     cascode-source pole (~200 MHz): local PM about 78 deg ---
 XCC   OUT  VSS  cap_cmim w=10u l=10u                    $ about 150 fF (input pair gm about 12 uS)
+* --- power-down pulls: minimum devices, off in operation ---
+XMQI  IB   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ IB diode gate to VDDA
+XMQC  VNC  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ cascode gate to VSS
+XMQS  VNS  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ sink gate to VSS
+XMQO  OUT  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ OUT to VSS: the OTA's NMOS cascode off
 CW1   VNC  VSS  20f                                     $ wire load
 CW2   VNS  VSS  20f                                     $ wire load
 CW3   IB   VSS  20f                                     $ wire load

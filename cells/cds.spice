@@ -22,10 +22,10 @@
 *
 *   Ports: phases are 3.3 V pairs from the level shifters (X high = closed).
 *   IB, IB_BN, IB_BP are the bias block's 2 uA sinks for the OTA and boosters.
-.subckt cds VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB IB_BN IB_BP
+.subckt cds VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB IB_BN IB_BP PD PDB
 
 * the amplifier: non-inverting input on the bank reference VCM, SUM inverting
-XOTA VDDA VSS VCM SUM OUT_A IB IB_BN IB_BP ota
+XOTA VDDA VSS VCM SUM OUT_A IB IB_BN IB_BP PD PDB ota
 
 * the 16-unit array: top plates on SUM, Cf's far plate on OUT_A
 XCAP SUM CIN OUT_A C7B VSS caparray

@@ -25,7 +25,7 @@ XLPD  VDDA VDDL VSS PDL  PD  PDB  ls
 XBIAS VDDA VSS PD PDB IB_OTA IB_BN IB_BP IB_CMP bias
 
 * CDS stage (OTA, capacitor array, P1 P2 G1 switches, CL)
-XCDS VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB_OTA IB_BN IB_BP cds
+XCDS VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB_OTA IB_BN IB_BP PD PDB cds
 
 * gain-decision comparator on the column, decision out at 1.2 V
 XCMP VDDA VSS VDDL COL VTH AZ AZB REF REFB LAT LATB IB_CMP DEC cmp

@@ -13,9 +13,10 @@
 * legs run at a fraction of a microamp and the current goes to the cascode
 * branches, whose poles set the phase margin. The legs still charge their
 * nets within about 0.5 us of the IB currents starting.)
+* Power-down (PD high, PDB low): every bias gate goes to its off rail, so no
+* node drifts and the supply current settles at once (review finding R15).
 * Cells boost_n and boost_p are supplied beside this file (not included).
-* Ports: VDDA VSS INP INN OUT IB IB_BN IB_BP
-.subckt ota VDDA VSS INP INN OUT IB IB_BN IB_BP
+.subckt ota VDDA VSS INP INN OUT IB IB_BN IB_BP PD PDB
 * --- bias (unit PMOS source w=2u l=2u = 1 uA) ---
 XMPB  IB   IB   VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=2   $ IB diode, 2 uA, two units
 XMPT  TL   IB   VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=16  $ tail 16 uA: gm of 2 x 8 uA for GBW at 85 C, sixteen units
@@ -43,8 +44,14 @@ XMP4  CP   D    VDDA VDDA sg13_hv_pmos w=6u l=1u ng=1       $ mirror, output sid
 XMP5  D    VBP2 C    VDDA sg13_hv_pmos w=9u l=0.8u ng=1     $ left cascode, fixed gate
 XMP6  OUT  GP   CP   VDDA sg13_hv_pmos w=9u l=0.8u ng=1     $ output cascode, gate driven by boost_n
 * --- gain boosters ---
-XBP   VDDA VSS IB_BP A B  GB boost_p                        $ holds B at A
-XBN   VDDA VSS IB_BN C  CP GP boost_n                       $ holds CP at C
+XBP   VDDA VSS IB_BP A B  GB PD PDB boost_p                 $ holds B at A
+XBN   VDDA VSS IB_BN C  CP GP PD PDB boost_n                $ holds CP at C
+* --- power-down pulls: minimum devices, off (Vgs = 0) in operation ---
+XMQI  IB   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ IB diode gate to VDDA: every PMOS mirror off
+XMQD  D    PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ mirror gate to VDDA (61 % of the drift)
+XMQP  VBP2 PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ PMOS cascode gate to VDDA
+XMQN  VBN  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ sink gates to VSS
+XMQC  VBNC PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ NMOS cascode gate to VSS
 * --- wire loads on bias nets ---
 CW1   IB   VSS  20f                                         $ wire load
 CW2   VBN  VSS  20f                                         $ wire load

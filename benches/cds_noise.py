@@ -1,16 +1,18 @@
-"""Integrates the spectra that benches/cds_noise.spice writes and prints the
-input-referred noise at gain 8 as an estimate, each term beside the total.
+"""Noise estimate at gain 8 from the spectra of benches/cds_noise.spice.
 
-  reset term    e_rst = sqrt(white variance of Q / Cin), Q the SUM island's charge
-  amplify term  e_amp = sqrt(white variance on the hold cap) / (Cin / Cf)
-  flicker term  e_1f  = sqrt(integral of the amplify-phase excess over its white
-                        level x 4 sin^2(pi f dt)) / (Cin / Cf), dt = 3.5 us
-  total         sqrt(e_rst^2 + e_amp^2 + e_1f^2)
+Each sampling event freezes the white variance of the loop state it ends,
+with its own weight (benches/cds_weights.spice measures the weights):
 
-The white level of a spectrum is its density at F_WHITE, where flicker has
-died out and the loop has not yet rolled off; below F_WHITE the part above that
-level is flicker, the rest white. (Cin + Cp)/Cf = A_vcm - 1 and Cin/Cf = A_col
-come from the deck's .ac at 1 kHz. Reads $SIGNOFF_DIR (or the folder given).
+  P1   e_p1 = W_P1 sqrt(var Q/Cin, reset)
+  P2   e_p2 = W_P2 sqrt(var v(CIN) - v(SUM), P1 open)
+  G1   e_g1 = W_G1 sqrt(var 7/8 (v(SUM) - v(C7B)), P1 and P2 open)
+  SH   e_sh = W_SH sqrt(var v(OUT), amplify) / (Cin / Cf)
+  1/f  e_1f = sqrt(integral of the amplify excess x 4 sin^2(pi f dt)) / (Cin / Cf)
+  total sqrt of the sum of squares
+
+The white level of a spectrum is its density at F_WHITE; below it, the part
+above that level is flicker, the rest white. Reads $SIGNOFF_DIR (or the
+folder given).
 """
 import math
 import os
@@ -19,6 +21,11 @@ import sys
 
 F_WHITE = 500e3  # Hz
 DT = 3.5e-6      # s, reset sample to signal sample (counts 30 to 101, less P2's wait)
+# event weights by unit count: Cf/(Cf + C7), C7/(Cf + C7), 1, 1
+W_P1 = 1.0 / 8.0
+W_P2 = 7.0 / 8.0
+W_G1 = 1.0
+W_SH = 1.0
 
 
 def spectrum(path):
@@ -70,21 +77,25 @@ def main():
     if not 7.0 < a_col < 9.0:
         raise SystemExit(f"Error: gain from the column {a_col:.4f} at 1 kHz: the amplify-phase operating point is wrong")
     refer_rst = (a_vcm - 1.0) / a_col  # (Cin + Cp) / Cin, printed for the record
-    var_rst, _ = split(spectrum(os.path.join(folder, "noise_reset.txt")))
-    var_amp, excess = split(spectrum(os.path.join(folder, "noise_amp.txt")))
+    var_p1, _ = split(spectrum(os.path.join(folder, "noise_reset.txt")))
+    var_p2, _ = split(spectrum(os.path.join(folder, "noise_p2.txt")))
+    var_g1, _ = split(spectrum(os.path.join(folder, "noise_g1.txt")))
+    var_sh, excess = split(spectrum(os.path.join(folder, "noise_amp.txt")))
     var_1f = integrate(excess, lambda f, s: 4.0 * math.sin(math.pi * f * DT) ** 2)
-    e_rst = math.sqrt(var_rst)  # the deck's node q is already Q / Cin
-    e_amp = math.sqrt(var_amp) / a_col
-    e_1f = math.sqrt(var_1f) / a_col
-    total = math.sqrt(e_rst ** 2 + e_amp ** 2 + e_1f ** 2)
-    print("cds_noise: an ESTIMATE from .noise plus the sampled (frozen) kT/C of each phase")
+    terms = {
+        "p1": W_P1 * math.sqrt(var_p1),
+        "p2": W_P2 * math.sqrt(var_p2),
+        "g1": W_G1 * math.sqrt(var_g1),
+        "sh": W_SH * math.sqrt(var_sh) / a_col,
+        "flicker": math.sqrt(var_1f) / a_col,
+    }
+    total = math.sqrt(sum(e * e for e in terms.values()))
+    print("cds_noise: an ESTIMATE from .noise, each sampling event with its own weight")
     print(f"gain_col = {a_col:.4f}")
     print(f"refer_rst = {refer_rst:.4f}")
-    print(f"vn_reset_uv = {e_rst * 1e6:.2f}")
-    print(f"vn_amp_uv = {e_amp * 1e6:.2f}")
-    print(f"vn_flicker_uv = {e_1f * 1e6:.2f}")
+    for name, value in terms.items():
+        print(f"vn_{name}_uv = {value * 1e6:.2f}")
     print(f"vn_in_uvrms = {total * 1e6:.2f}")
-
 
 if __name__ == "__main__":
     main()

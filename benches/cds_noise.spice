@@ -1,39 +1,39 @@
-* cds_noise: input-referred random noise of the CDS stage at gain 8 (an estimate)
+* cds_noise: input-referred random noise at gain 8 (an estimate)
 *
-* cds + bias, at the row's 85 C. The estimate follows the plan's budget
-* (architecture section 5, review finding R3): the white noise of each phase is
-* counted once, as the variance frozen when its switch opens; only flicker gets
-* the CDS weighting 4 sin^2(pi f dt), dt = 3.5 us.
-*   reset:   P1, P2, G1 and CL closed, SH open. What P1 freezes is the charge
-*            on the SUM island,
-*              Q = Cin (v(SUM) - v(CIN)) + Cp v(SUM) + Cf (v(SUM) - v(OUT_A))
-*                  + C7 (v(SUM) - v(C7B)),
-*            so the noise of P1, P2 and G1 counts with the OTA's. The amplify
-*            phase moves Q onto Cf, so at the input it is Q / Cin. A chain of
-*            noiseless bench VCVSs forms Q / Cin, with Cf/Cin = 1/8 and
-*            C7/Cin = 7/8 (unit counts) and (Cin + Cp)/Cin from the .ac below.
-*   amplify: P2 and SH closed, P1, G1 and CL open (gain 8). The noise on the
-*            hold cap is frozen when SH opens; divided by the gain Cin/Cf.
-*   flicker: each phase's excess over its white level; the amplify phase's, CDS
-*            weighted, divided by the gain (the reset phase's is the same
-*            low-frequency noise, which CDS cancels).
-* (Cin + Cp)/Cf = A_vcm - 1 and Cin/Cf = A_col are measured by .ac at gain 8,
-* from VCM and from the column. The column is an ideal source: the pixel's own
-* noise is excluded, as the specification says. benches/cds_noise.py
-* integrates the spectra that this deck writes and prints each term beside the
-* total.
-* Floating nodes of a phase (SUM, C7's and CL's far plates, the hold cap) are
-* tied to OUT_A for DC by 1e12 H bench inductors: OUT_A then sits at VCM, as
-* after a dark row, whatever the junction leakage (a resistive tie let a few pA
-* at 85 C push OUT_A to 0.33 V at fast_hot). At the sweep's lowest frequency,
-* 100 Hz, each is 6e14 ohm against Cf's 1.6e10: open for the noise.
+* cds + bias at the row's 85 C. An estimate from .noise: each sampling event
+* freezes the white noise of the loop state it ends, counted once with its
+* own weight (review finding R14; benches/cds_weights.spice measures the
+* weights by transient); only flicker gets the CDS weighting 4 sin^2(pi f dt).
+*   P1 (count 30)   reset state: the SUM island's charge Q/Cin,
+*                   Q = Cin (v(SUM) - v(CIN)) + Cp v(SUM) + Cf (v(SUM) - v(OUT_A))
+*                       + C7 (v(SUM) - v(C7B)),
+*                   spread over Cf + C7 until G1 opens: weight Cf/(Cf + C7) = 1/8
+*   P2 (count 31)   P1 open, P2 and G1 closed: the charge of Cin's far
+*                   plate over Cin, v(CIN) - v(SUM) (its junctions, a few fF,
+*                   left out); C7 keeps 7/8 of what it moves: weight 7/8.
+*                   Not v(CIN) alone: above the loop's crossover SUM follows
+*                   CIN, and v(CIN) reads the switch's noise on about 0.2 pF
+*   G1 (count 59)   P1 and P2 open, G1 closed: C7's charge over Cin,
+*                   7/8 (v(SUM) - v(C7B)): weight 1
+*   SH (count 101)  amplify at gain 8: v(OUT) on the hold cap over the gain
+*   flicker         the amplify phase's excess over its white level, CDS
+*                   weighted, over the gain
+* Cp comes from the .ac gains (1 + (Cin + Cp)/Cf from VCM, Cin/Cf from the
+* column) at gain 8. The column is ideal: the pixel's noise is excluded, as
+* the specification says. benches/cds_noise.py integrates the spectra and
+* prints each term beside the total.
+* Floating nodes of a state (SUM, CIN, C7's and CL's far plates, the hold
+* cap) are tied for DC by 1e12 H bench inductors: each then sits where the
+* running column leaves it, whatever the junction leakage (a resistive tie let
+* a few pA at 85 C push OUT_A to 0.33 V at fast_hot). At the sweep's lowest
+* frequency, 100 Hz, each is 6e14 ohm against Cf's 1.6e10: open for the noise.
 .include cells/cds.spice
 
 VDDA vdda 0 {vdd}
 VCM vcm 0 dc 0.9 ac 0
 VCOL col 0 dc 1.5 ac 1
 
-* phases as DC levels, altered between the two phases
+* phases as DC levels, altered from state to state
 VP1  p1  0 {vdd}
 VP1B p1b 0 0
 VP2  p2  0 {vdd}
@@ -54,6 +54,7 @@ LDC1 xcds.sum xcds.out_a 1e12
 LDC2 xcds.c7b xcds.out_a 1e12
 LDC3 xcds.clt xcds.out_a 1e12
 LDC4 out xcds.out_a 1e12
+LDC5 xcds.cin col 1e12
 
 * Q / Cin of the reset phase, for .noise only (EQ1's gain is set below):
 * ((Cin + Cp)/Cin + 1) v(SUM) - v(CIN) - v(OUT_A)/8 - 7 v(C7B)/8
@@ -61,12 +62,16 @@ EQ1 q qm xcds.sum 0 2.0
 EQ2 qm qn xcds.cin 0 -1.0
 EQ3 qn qo xcds.out_a 0 -0.125
 EQ4 qo 0 xcds.c7b 0 -0.875
+* P2's event: Cin's far-plate charge over Cin
+EP2 xp 0 xcds.cin xcds.sum 1.0
+* G1's event: C7's charge over Cin, 7/8 (v(SUM) - v(C7B))
+EG1 xg 0 xcds.sum xcds.c7b 0.875
 
 .control
 op
 let vdd_v = v(vdda)
 set vddv = $&vdd_v
-* amplify phase at gain 8 first: the charge gains, then the noise on the hold cap
+* amplify at gain 8 first: the charge gains, then SH's event
 alter vp1 dc = 0
 alter vp1b dc = $vddv
 alter vg1 dc = 0
@@ -90,7 +95,7 @@ noise v(out) vcol dec 40 100 10g
 * each noise run makes two plots, the spectrum first
 setplot previous
 wrdata noise_amp.txt onoise_spectrum
-* reset phase: Q / Cin of the SUM island
+* P1's event: Q / Cin of the SUM island in reset
 alter vp1 dc = $vddv
 alter vp1b dc = 0
 alter vg1 dc = $vddv
@@ -101,5 +106,17 @@ alter eq1 gain = $kav
 noise v(q) vcol dec 40 100 10g
 setplot previous
 wrdata noise_reset.txt onoise_spectrum
+* P2's event: P1 open, P2 and G1 closed
+alter vp1 dc = 0
+alter vp1b dc = $vddv
+noise v(xp) vcol dec 40 100 10g
+setplot previous
+wrdata noise_p2.txt onoise_spectrum
+* G1's event: P1 and P2 open, G1 closed
+alter vp2 dc = 0
+alter vp2b dc = $vddv
+noise v(xg) vcol dec 40 100 10g
+setplot previous
+wrdata noise_g1.txt onoise_spectrum
 .endc
 .end

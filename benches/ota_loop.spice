@@ -1,7 +1,8 @@
 * ota_loop: main OTA stability in each loop state of a row, open-loop gain, GBW, current
 *
-* Every copy of the OTA below is independent (own IB sources); one operating
-* point and two AC runs serve them all.
+* Every copy of the OTA below is independent (own IB sources, set to the bias
+* cell's currents at the corner, review finding R18); one operating point and
+* two AC runs serve them all.
 *
 * Loop gain: Middlebrook's double injection (the method Tian's is built on),
 * exact for a bilateral break. Each loop is broken at the OTA's output pin:
@@ -53,8 +54,8 @@
 * at AC ground (at the booster's crossover OUT carries over 1 pF and the main
 * loop, a few kohm against the cascode's megohms).
 *
-* iota_ua: current into the reset copy's VDDA pin, the three 2 uA IB
-* references included; iota_core_ua the same less those 6 uA (the bias block's
+* iota_ua: current into the reset copy's VDDA pin, the three IB references
+* included; iota_core_ua the same less those three currents (the bias block's
 * budget counts them). Power-down current is not taken here: a copy with every
 * device off has no operating point the solver finds beside the others (the
 * OTA alone with open IB pins converges at fast_hot: 0.7 nA).
@@ -82,11 +83,30 @@ Vdd  vdda 0 {vdd}
 Vddr vddr 0 {vdd}
 Vcm  vcm  0 0.9
 
+* ---------------- bias (review finding R18) ----------------
+* Every copy's IB, IB_BN and IB_BP take the bias cell's own sink currents at
+* this corner: a transient starts the cell (it has no reliable operating
+* point), the three currents are read through ammeters on PMOS diodes of the
+* consumers' sizes, and the control section sets ibo, ibn and ibp to them
+* before any loop is solved. Its supply is 0 V in the operating point.
+.param ibo=0 ibn=0 ibp=0
+VDDB vddb 0 pwl(0 0 0.5u {vdd})
+VPDX pdx 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
+VPDBX pdbx 0 pwl(0 0 1u 0 1.001u {vdd})
+XBIAS vddb 0 pdx pdbx ibx_o ibx_n ibx_p ibx_c bias
+VMO vddb mo 0
+VMN vddb mn 0
+VMP vddb mp 0
+XDO ibx_o ibx_o mo mo sg13_hv_pmos w=2u l=2u ng=1 m=2
+XDN ibx_n ibx_n mn mn sg13_hv_pmos w=4u l=2u ng=1
+XDP ibx_p ibx_p mp mp sg13_hv_pmos w=4u l=2u ng=1
+XDC ibx_c ibx_c vddb vddb sg13_hv_pmos w=1u l=4u ng=1 m=5
+
 * ---------------- reset (r) ----------------
 xr   vddr 0 vcm sum_r oa_r ib_r ibn_r ibp_r otan
-Iba_r ib_r 0 2u
-Ibn_r ibn_r 0 2u
-Ibp_r ibp_r 0 2u
+Iba_r ib_r 0 {ibo}
+Ibn_r ibn_r 0 {ibn}
+Ibp_r ibp_r 0 {ibp}
 Vi_r ob_r oa_r dc 0 ac 1
 Ii_r 0 ob_r dc 0 ac 0
 CL_r  ob_r 0 2p
@@ -100,9 +120,9 @@ CS_r  sum_r 0 50f
 
 * ---------------- reset without feedback caps across P1 (r0) ----------------
 xr0  vdda 0 vcm sum_r0 oa_r0 ib_r0 ibn_r0 ibp_r0 otan
-Iba_r0 ib_r0 0 2u
-Ibn_r0 ibn_r0 0 2u
-Ibp_r0 ibp_r0 0 2u
+Iba_r0 ib_r0 0 {ibo}
+Ibn_r0 ibn_r0 0 {ibn}
+Ibp_r0 ibp_r0 0 {ibp}
 Vi_r0 ob_r0 oa_r0 dc 0 ac 1
 Ii_r0 0 ob_r0 dc 0 ac 0
 CL_r0  ob_r0 0 2p
@@ -113,9 +133,9 @@ CS_r0  sum_r0 0 50f
 
 * ---------------- hold (h) ----------------
 xh   vdda 0 vcm sum_h oa_h ib_h ibn_h ibp_h otan
-Iba_h ib_h 0 2u
-Ibn_h ibn_h 0 2u
-Ibp_h ibp_h 0 2u
+Iba_h ib_h 0 {ibo}
+Ibn_h ibn_h 0 {ibn}
+Ibp_h ibp_h 0 {ibp}
 Vi_h ob_h oa_h dc 0 ac 1
 Ii_h 0 ob_h dc 0 ac 0
 CL_h  ob_h 0 2p
@@ -131,9 +151,9 @@ RD_h  ob_h sum_h 1e9
 
 * ---------------- amplify, gain 1, OUT 0.9 V (a1) and 2.1 V (a1h) ----------------
 xa1  vdda 0 vcm sum_a1 oa_a1 ib_a1 ibn_a1 ibp_a1 otan
-Iba_a1 ib_a1 0 2u
-Ibn_a1 ibn_a1 0 2u
-Ibp_a1 ibp_a1 0 2u
+Iba_a1 ib_a1 0 {ibo}
+Ibn_a1 ibn_a1 0 {ibn}
+Ibp_a1 ibp_a1 0 {ibp}
 Vi_a1 ob_a1 oa_a1 dc 0 ac 1
 Ii_a1 0 ob_a1 dc 0 ac 0
 CW_a1  ob_a1 0 20f
@@ -147,9 +167,9 @@ CS_a1  sum_a1 0 50f
 RD_a1  ob_a1 sum_a1 1e9
 
 xa1h vdda 0 vcm sum_a1h oa_a1h ib_a1h ibn_a1h ibp_a1h otan
-Iba_a1h ib_a1h 0 2u
-Ibn_a1h ibn_a1h 0 2u
-Ibp_a1h ibp_a1h 0 2u
+Iba_a1h ib_a1h 0 {ibo}
+Ibn_a1h ibn_a1h 0 {ibn}
+Ibp_a1h ibp_a1h 0 {ibp}
 Vi_a1h ob_a1h oa_a1h dc 0 ac 1
 Ii_a1h 0 ob_a1h dc 0 ac 0
 CW_a1h  ob_a1h 0 20f
@@ -165,9 +185,9 @@ RD_a1h  os_a1h sum_a1h 1e9
 
 * ---------------- amplify, gain 8, OUT 0.9 V (a8) and 2.1 V (a8h) ----------------
 xa8  vdda 0 vcm sum_a8 oa_a8 ib_a8 ibn_a8 ibp_a8 otan
-Iba_a8 ib_a8 0 2u
-Ibn_a8 ibn_a8 0 2u
-Ibp_a8 ibp_a8 0 2u
+Iba_a8 ib_a8 0 {ibo}
+Ibn_a8 ibn_a8 0 {ibn}
+Ibp_a8 ibp_a8 0 {ibp}
 Vi_a8 ob_a8 oa_a8 dc 0 ac 1
 Ii_a8 0 ob_a8 dc 0 ac 0
 CW_a8  ob_a8 0 20f
@@ -182,9 +202,9 @@ CS_a8  sum_a8 0 50f
 RD_a8  ob_a8 sum_a8 1e9
 
 xa8h vdda 0 vcm sum_a8h oa_a8h ib_a8h ibn_a8h ibp_a8h otan
-Iba_a8h ib_a8h 0 2u
-Ibn_a8h ibn_a8h 0 2u
-Ibp_a8h ibp_a8h 0 2u
+Iba_a8h ib_a8h 0 {ibo}
+Ibn_a8h ibn_a8h 0 {ibn}
+Ibp_a8h ibp_a8h 0 {ibp}
 Vi_a8h ob_a8h oa_a8h dc 0 ac 1
 Ii_a8h 0 ob_a8h dc 0 ac 0
 CW_a8h  ob_a8h 0 20f
@@ -201,9 +221,9 @@ RD_a8h  os_a8h sum_a8h 1e9
 
 * ---------------- open loop: ideal unity feedback, 1.2 pF, OUT 0.8/0.9/1.5/2.1 V ----------------
 xg08 vdda 0 vcm in_g08 oa_g08 ib_g08 ibn_g08 ibp_g08 otan
-Iba_g08 ib_g08 0 2u
-Ibn_g08 ibn_g08 0 2u
-Ibp_g08 ibp_g08 0 2u
+Iba_g08 ib_g08 0 {ibo}
+Ibn_g08 ibn_g08 0 {ibn}
+Ibp_g08 ibp_g08 0 {ibp}
 Vi_g08 ob_g08 oa_g08 dc 0 ac 1
 Ii_g08 0 ob_g08 dc 0 ac 0
 CL_g08 ob_g08 0 1.2p
@@ -211,18 +231,18 @@ VS_g08 ob_g08 os_g08 -0.1
 E_g08  in_g08 0 os_g08 0 1
 
 xg09 vdda 0 vcm in_g09 oa_g09 ib_g09 ibn_g09 ibp_g09 otan
-Iba_g09 ib_g09 0 2u
-Ibn_g09 ibn_g09 0 2u
-Ibp_g09 ibp_g09 0 2u
+Iba_g09 ib_g09 0 {ibo}
+Ibn_g09 ibn_g09 0 {ibn}
+Ibp_g09 ibp_g09 0 {ibp}
 Vi_g09 ob_g09 oa_g09 dc 0 ac 1
 Ii_g09 0 ob_g09 dc 0 ac 0
 CL_g09 ob_g09 0 1.2p
 E_g09  in_g09 0 ob_g09 0 1
 
 xg15 vdda 0 vcm in_g15 oa_g15 ib_g15 ibn_g15 ibp_g15 otan
-Iba_g15 ib_g15 0 2u
-Ibn_g15 ibn_g15 0 2u
-Ibp_g15 ibp_g15 0 2u
+Iba_g15 ib_g15 0 {ibo}
+Ibn_g15 ibn_g15 0 {ibn}
+Ibp_g15 ibp_g15 0 {ibp}
 Vi_g15 ob_g15 oa_g15 dc 0 ac 1
 Ii_g15 0 ob_g15 dc 0 ac 0
 CL_g15 ob_g15 0 1.2p
@@ -230,9 +250,9 @@ VS_g15 ob_g15 os_g15 0.6
 E_g15  in_g15 0 os_g15 0 1
 
 xg21 vdda 0 vcm in_g21 oa_g21 ib_g21 ibn_g21 ibp_g21 otan
-Iba_g21 ib_g21 0 2u
-Ibn_g21 ibn_g21 0 2u
-Ibp_g21 ibp_g21 0 2u
+Iba_g21 ib_g21 0 {ibo}
+Ibn_g21 ibn_g21 0 {ibn}
+Ibp_g21 ibp_g21 0 {ibp}
 Vi_g21 ob_g21 oa_g21 dc 0 ac 1
 Ii_g21 0 ob_g21 dc 0 ac 0
 CL_g21 ob_g21 0 1.2p
@@ -245,16 +265,16 @@ E_g21  in_g21 0 os_g21 0 1
 * reached by their flattened names, e.g. xq08.x1.a; the buffers read them and load
 * nothing, and the copies carry no AC, so only DC arrives).
 xq08 vdda 0 vcm in_q08 ob_q08 ib_q08 ibn_q08 ibp_q08 otan
-Iba_q08 ib_q08 0 2u
-Ibn_q08 ibn_q08 0 2u
-Ibp_q08 ibp_q08 0 2u
+Iba_q08 ib_q08 0 {ibo}
+Ibn_q08 ibn_q08 0 {ibn}
+Ibp_q08 ibp_q08 0 {ibp}
 CL_q08 ob_q08 0 1.2p
 VS_q08 ob_q08 os_q08 -0.1
 E_q08  in_q08 0 os_q08 0 1
 xq21 vdda 0 vcm in_q21 ob_q21 ib_q21 ibn_q21 ibp_q21 otan
-Iba_q21 ib_q21 0 2u
-Ibn_q21 ibn_q21 0 2u
-Ibp_q21 ibp_q21 0 2u
+Iba_q21 ib_q21 0 {ibo}
+Ibn_q21 ibn_q21 0 {ibn}
+Ibp_q21 ibp_q21 0 {ibp}
 CL_q21 ob_q21 0 1.2p
 VS_q21 ob_q21 os_q21 1.2
 E_q21  in_q21 0 os_q21 0 1
@@ -275,7 +295,7 @@ E_d21  d_21   0 xq21.x1.d   0 1
 
 * boost_p loop at OUT 0.8 V: booster out -> break -> MC2 gate; MC2 source B -> booster INN
 xbp08  vdda 0 ibq_bp08 a_08 b_bp08 oa_bp08 0 vdda boost_p
-Ibq_bp08 ibq_bp08 0 2u
+Ibq_bp08 ibq_bp08 0 {ibp}
 Vi_bp08 ob_bp08 oa_bp08 dc 0 ac 1
 Ii_bp08 0 ob_bp08 dc 0 ac 0
 XMC2_bp08 o_08 ob_bp08 b_bp08 0 sg13_hv_nmos w=7u l=1u ng=1
@@ -283,7 +303,7 @@ XMN2_bp08 b_bp08 vbn_08 0 0 sg13_hv_nmos w=23u l=4u ng=23
 XMI2_bp08 b_bp08 in_08 tl_08 tl_08 sg13_hv_pmos w=90u l=0.5u ng=20
 * boost_p loop at OUT 2.1 V
 xbp21  vdda 0 ibq_bp21 a_21 b_bp21 oa_bp21 0 vdda boost_p
-Ibq_bp21 ibq_bp21 0 2u
+Ibq_bp21 ibq_bp21 0 {ibp}
 Vi_bp21 ob_bp21 oa_bp21 dc 0 ac 1
 Ii_bp21 0 ob_bp21 dc 0 ac 0
 XMC2_bp21 o_21 ob_bp21 b_bp21 0 sg13_hv_nmos w=7u l=1u ng=1
@@ -291,14 +311,14 @@ XMN2_bp21 b_bp21 vbn_21 0 0 sg13_hv_nmos w=23u l=4u ng=23
 XMI2_bp21 b_bp21 in_21 tl_21 tl_21 sg13_hv_pmos w=90u l=0.5u ng=20
 * boost_n loop at OUT 0.8 V: booster out -> break -> MP6 gate; MP6 source CP -> booster INN
 xbn08  vdda 0 ibq_bn08 c_08 cp_bn08 oa_bn08 0 vdda boost_n
-Ibq_bn08 ibq_bn08 0 2u
+Ibq_bn08 ibq_bn08 0 {ibn}
 Vi_bn08 ob_bn08 oa_bn08 dc 0 ac 1
 Ii_bn08 0 ob_bn08 dc 0 ac 0
 XMP6_bn08 o_08 ob_bn08 cp_bn08 vdda sg13_hv_pmos w=9u l=0.8u ng=1
 XMP4_bn08 cp_bn08 d_08 vdda vdda sg13_hv_pmos w=6u l=1u ng=1
 * boost_n loop at OUT 2.1 V
 xbn21  vdda 0 ibq_bn21 c_21 cp_bn21 oa_bn21 0 vdda boost_n
-Ibq_bn21 ibq_bn21 0 2u
+Ibq_bn21 ibq_bn21 0 {ibn}
 Vi_bn21 ob_bn21 oa_bn21 dc 0 ac 1
 Ii_bn21 0 ob_bn21 dc 0 ac 0
 XMP6_bn21 o_21 ob_bn21 cp_bn21 vdda sg13_hv_pmos w=9u l=0.8u ng=1
@@ -312,6 +332,29 @@ XMP4_bn21 cp_bn21 d_21 vdda vdda sg13_hv_pmos w=6u l=1u ng=1
 
 .control
 set width=200
+* start the bias cell, read its three sink currents, give them to every copy
+tran 10n 3u uic
+let io = -1
+let in = -1
+let ip = -1
+meas tran io avg i(vmo) from=2.5u to=3u
+meas tran in avg i(vmn) from=2.5u to=3u
+meas tran ip avg i(vmp) from=2.5u to=3u
+if io < 0.5e-6 or in < 0.5e-6 or ip < 0.5e-6
+  echo "ERROR: the bias cell did not start"
+  quit 1
+end
+let ib_ota_ua = io * 1e6
+let ib_bn_ua = in * 1e6
+let ib_bp_ua = ip * 1e6
+print ib_ota_ua ib_bn_ua ib_bp_ua
+set iov = $&io
+set inv = $&in
+set ipv = $&ip
+alterparam ibo = $iov
+alterparam ibn = $inv
+alterparam ibp = $ipv
+reset
 op
 * operating-point sanity: the copies must sit where they were set
 let vout_r = v(ob_r)
@@ -352,7 +395,7 @@ if abs(chk_cp) > 0.02
   quit 1
 end
 echo "iota_ua = $&iota"
-let iotac = iota - 6
+let iotac = iota - ib_ota_ua - ib_bn_ua - ib_bp_ua
 echo "iota_core_ua = $&iotac"
 
 * run 1: voltage injection

@@ -5,6 +5,7 @@
 #   make test       sign-off: every configuration in signoff/, then the pending list
 #   make lint       the RTL through Verilator's lint
 #   make seq-reset  the sequencer's reset test in Icarus
+#   make crossings  each block's shortest bench at the crossings of the ranges (outside CI)
 SHELL := /bin/bash
 IVERILOG ?= iverilog
 BENCH ?= column_job
@@ -15,7 +16,7 @@ RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
-.PHONY: build sim test lint seq-reset clean
+.PHONY: build sim test lint seq-reset crossings clean
 
 build: build/rtl/seq_cosim.vvp $(LAYOUTS)
 
@@ -41,6 +42,18 @@ seq-reset: build/rtl/seq_reset_tb.vvp
 build/rtl/seq_reset_tb.vvp: rtl/seq.sv tests/rtl/seq_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ rtl/seq.sv tests/rtl/seq_reset_tb.sv
+
+# crossings (review finding R20): three runs at a time, one folder a run;
+# build/crossings/summary.txt holds every row, met or missed
+XCORNERS := ss_cold_hi ff_hot_lo ss_rc_fast ff_rc_slow
+XBENCHES := bias_start ls_delay cmp_az cmp_threshold sh_hold cds_settle ota_wrong ota_loop
+crossings: build
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for c in $(XCORNERS); do for b in $(XBENCHES); do echo "$$c $$b"; done; done | \
+	  xargs -P 3 -n 2 sh -c 'signoff sim tests/cases/crossings.toml $$1 --corner $$0 --samples 0 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@cat build/crossings/*.log | grep -E '^row |rror' > build/crossings/summary.txt; cat build/crossings/summary.txt
+	@! grep -qE 'missed|rror' build/crossings/summary.txt
 
 lint:
 	verilator --lint-only -Wall --top-module seq_cosim $(RTL)

@@ -16,18 +16,18 @@ of cds.spice) lost 149.8 mV of a 1.31 V sample at typical. Fix: a local
 (CLN = NOR(SH, not SHB)). Same bench, the product cds.spice: 0.43 mV (the
 S/H pedestal). Guarded by the rows hold_skew and job_hold.
 
-**The OTA found a stuck state when the hold cap started at 0 V.** The first
-cds_offset and cds_inl runs had no initial condition on the hold cap, so the
-operating point put OUT at 0 V; the held output then read 0.12 V. Probing
-showed the OTA already wrong in the reset phase (OUT_A 0.75 V with VCM at
-0.9 V, boost_n's output at 3.14 V holding the output PMOS cascode off): the
-gain-boosted OTA has a second operating point that ngspice's DC solution can
-land in. Bench fix: those block benches start the hold cap at VCM, as a dark
-row leaves it. Design status: the column benches power up from 0 V (supply
-ramp) and column_wake starts the hold cap at 0 V, and there the OTA started
-correctly (see the column notes). Whether the OTA leaves such a state by
-itself in a transient is not shown: no bench starts it there. (The later
-block benches power up from 0 V as well: see Benches.)
+**The OTA seemed to find a stuck state when the hold cap started at 0 V.**
+The first cds_offset and cds_inl runs had no initial condition on the hold
+cap; the held output read 0.12 V and the reset phase showed OUT_A at 0.75 V
+with boost_n's output at 3.14 V. This note first called it a second
+operating point of the gain-boosted OTA. The review of the first landing
+traced it instead to the bias cell's zero-current state (the OTA unbiased),
+which ngspice's DC solution lands in (not rerun here). Bench fix, kept: the
+block benches power up from 0 V with PD high for 1 us, as the macro does.
+That the OTA leaves a wrong state by itself is now shown: benches/ota_wrong.spice
+forces boost_n's output to VDDA, boost_p's to either rail and OUT_A to
+either rail with P1 open, and releases each into a reset (row ota_recover,
+see the OTA section).
 
 ## Benches
 
@@ -110,6 +110,24 @@ vectors in .control (measure in .control); vectors made after a run live in
 that run's plot (carry values across runs with `set`); each .noise run makes
 two plots, the spectrum being the one before the current (`setplot previous`);
 there is no sum() (mean times n).
+
+**The noise estimate weighted the sampled charges wrongly** (review finding
+R14). It froze the reset level once, when P1 opens, with weight 1; at gain 8
+P1's frozen island charge spreads over Cf + C7 and G1's opening leaves 7/8 of
+it on C7, so it counts 1/8; P2's opening freezes Cin's far plate (7/8), and
+G1's opening is an event of its own. Fix: cds_noise counts four events with
+their own weights (P1 1/8, P2 7/8, G1 1, SH 1 over the gain) and flicker
+CDS-weighted; benches/cds_weights.spice measures the weights by transient
+with the openings 1 us apart (typical: 0.1245, 0.8786, 1.031, 1.0008;
+largest difference 0.031; row noise_weights, at most 0.05).
+A first cut of P2's term took the variance of v(CIN) and read 196.8 uV at
+fast_hot: above the hold loop's crossover SUM follows CIN, so v(CIN) carries
+P2's channel noise on about 0.2 pF, while the charge that Cin's floating plate
+keeps is Cin (v(CIN) - v(SUM)). Fix: the frozen quantity is v(CIN) - v(SUM)
+(its junctions, a few fF, left out). Then at fast_hot: P1 16.8, P2 72.9,
+G1 48.6, SH 54.9, flicker 12.1, total 105.4 uV (`signoff sim
+signoff/sakavel.toml cds_noise --corner fast_hot`, schematic), against
+145.1 uV from the single-event estimate.
 
 ## Blocks built by helpers (their notes)
 
@@ -211,6 +229,22 @@ limit): main about 24.9 uA against 24, boosters 5.1 uA each. Attempt:
 27 C and 3.3 at 85 C, not the plan's 2.3 (pair 56 % of the noise power,
 sinks 32 %, mirror 12 %). Attempt: sinks lengthened to 9 um lowered the input
 noise by 2.6 % only; reverted.
+
+**The loop benches ran every corner at 2 uA of bias** (review finding R18):
+ota_loop fed each copy an ideal 2 uA, so low_bias (1.53 uA from the bias
+cell) and high_vdsat were judged at typical bias. Fix: the deck starts the
+bias cell in a short transient, reads its three sink currents through PMOS
+diodes of the consumers' sizes and sets every copy's sources to them before
+the loops are solved. low_bias then: ota_pm 74.3 deg, pm_g8 91.5, boosters
+76.4 and 79.6, DC gain 114.9 dB.
+
+**Recovery from forced wrong states** (review finding R19, ota_wrong):
+boost_n's output at VDDA, boost_p's at VSS or VDDA, OUT_A at VSS or VDDA,
+each forced for 0.9 us in the hold loop and released as P1 closes. Worst
+recovery to 1 mV on OUT_A and 10 mV on the forced node, schematic: 0.97 us
+typical, 1.14 slow_cold, 0.79 fast_hot, 1.17 low_bias, 0.72 high_vdsat, each
+from OUT_A at VDDA, which must slew 2.4 V on CL (booster outputs 0.13 to
+0.30 us). Row ota_recover holds it within P1's 30 counts (1.5 us).
 
 **Slew is asymmetric by architecture**: the 16 uA tail exceeds the 11.5 uA
 sinks, so the positive slew is about 2 Isink - Itail = 7 uA, 6.4 V/us into

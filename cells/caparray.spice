@@ -2,7 +2,7 @@
 *   Cin = 8 units (CIN), Cf = 1 unit (CF), C7 = 7 units (C7); every top plate on SUM.
 *   A 4 x 4 grid with a ring of 20 dummy units (both plates on VSS) around it.
 *
-*   Planned placement (row by row, column a..d), used by the layout later:
+*   Placement (row by row, column a..d), as layout/caparray.tcl draws it:
 *       a    b    c    d
 *   1   C7   Cin  Cin  C7
 *   2   Cin  C7   Cf   Cin
@@ -15,7 +15,8 @@
 *   Unit: w = l = 8.11 um gives 1.5 fF/um2 x 65.8 um2 + 40 aF/um x 32.4 um
 *   = 100.0 fF. Each unit is its own instance, so each draws its own mismatch
 *   (the kit's 1 %/sqrt(um2) gives 0.12 % a unit).
-*   A cap_cmim's first terminal is the top plate (MIM top, Metal5-side), which
+*   A cap_cmim's first terminal is the top plate (reached through Vmim on
+*   TopMetal1; Metal5 is the bottom plate), which
 *   goes to SUM so the bottom plate's parasitics load the driven nodes.
 .subckt caparray SUM CIN CF C7 VSS
 * Cin: 8 units, column line to SUM (gain 8 = Cin / Cf)

@@ -8,8 +8,11 @@
 * benches/cds_noise.spice takes the variance of:
 *   P1  Q/Cin of the SUM island    column bump, gone 0.2 us after P1 opens
 *   P2  v(CIN) - v(SUM)            column bump from 0.2 us after P1 opens
-*   G1  7/8 (v(SUM) - v(C7B))      VCM bump across G1's opening
+*   G1  7/8 (v(SUM) - v(C7B))      charge into SUM across G1's opening
 *   SH  v(OUT) / A                 VCM bump across SH's opening
+* G1's bump is a charge, 5 fC through a 10 fF bench capacitor, so that SUM
+* stands at the same level when G1 opens and at the end: a VCM bump would
+* move SUM and, through C7B's own capacitance to ground, C7's charge.
 * The estimate's weights (1/8, 7/8, 1, 1; charge conservation with unit
 * counts) are printed beside the measured ones; w_err is the largest
 * difference. Each run starts from the same power-up (uic).
@@ -26,13 +29,15 @@
 .param bump=0.01
 .param bcol1=0
 .param bcol2=0
-.param bvcm3=0
+.param bq3=0
 .param bvcm4=0
 .param step=0
 
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
-VCM vcm 0 pwl(0 0.9 {tp2+0.2u} 0.9 {tp2+0.21u} {0.9+bvcm3} {tg1+0.2u} {0.9+bvcm3} {tg1+0.21u} 0.9
-+ {tsh-0.5u} 0.9 {tsh-0.49u} {0.9+bvcm4} {tsh+0.1u} {0.9+bvcm4} {tsh+0.11u} 0.9)
+VCM vcm 0 pwl(0 0.9 {tsh-0.5u} 0.9 {tsh-0.49u} {0.9+bvcm4} {tsh+0.1u} {0.9+bvcm4} {tsh+0.11u} 0.9)
+* charge bump into SUM for G1's event
+VQ3 q3 0 pwl(0 0 {tp2+0.2u} 0 {tp2+0.21u} {bq3} {tg1+0.2u} {bq3} {tg1+0.21u} 0)
+CQ3 q3 xcds.sum 10f
 * column: reset level 1.6 V with the bumps, then the signal step before P2 closes
 VCOL col 0 pwl(0 {1.6+bcol1} {tp1+0.2u} {1.6+bcol1} {tp1+0.21u} {1.6+bcol2}
 + {tp2+0.2u} {1.6+bcol2} {tp2+0.21u} 1.6 {ta-0.3u} 1.6 {ta-0.29u} {1.6-step})
@@ -73,7 +78,7 @@ let i = 0
 while i lt 6
   alterparam bcol1 = 0
   alterparam bcol2 = 0
-  alterparam bvcm3 = 0
+  alterparam bq3 = 0
   alterparam bvcm4 = 0
   alterparam step = 0
   if i eq 1
@@ -83,7 +88,7 @@ while i lt 6
     alterparam bcol2 = 0.01
   end
   if i eq 3
-    alterparam bvcm3 = 0.01
+    alterparam bq3 = 0.5
   end
   if i eq 4
     alterparam bvcm4 = 0.01

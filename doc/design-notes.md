@@ -124,7 +124,12 @@ A first cut of P2's term took the variance of v(CIN) and read 196.8 uV at
 fast_hot: above the hold loop's crossover SUM follows CIN, so v(CIN) carries
 P2's channel noise on about 0.2 pF, while the charge that Cin's floating plate
 keeps is Cin (v(CIN) - v(SUM)). Fix: the frozen quantity is v(CIN) - v(SUM)
-(its junctions, a few fF, left out). Then at fast_hot: P1 16.8, P2 72.9,
+(its junctions, a few fF, left out). With the array drawn, a VCM bump as
+G1's probe read a weight of 1.39 at fast_hot: it moves SUM between G1's
+opening and the end, and C7B's 70 fF of extracted capacitance to ground then
+changes C7's charge. The probe is now 5 fC into SUM (SUM at the same level
+at both times): 0.997. (The same capacitance scales the noise of SUM's own
+level frozen at G1 by about 0.1; left out of the estimate.) Then at fast_hot: P1 16.8, P2 72.9,
 G1 48.6, SH 54.9, flicker 12.1, total 105.4 uV (`signoff sim
 signoff/sakavel.toml cds_noise --corner fast_hot`, schematic), against
 145.1 uV from the single-event estimate.

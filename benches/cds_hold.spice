@@ -8,7 +8,9 @@
 * share charge with CL (150 mV lost with 1 pF of CL, measured on a copy of
 * cds.spice at typical; more with today's 2 pF); cds.spice closes CL only once SH
 * is fully open, so only the S/H pedestal remains.
-* Prints hold_mv = |v(OUT) at count 103 - v(OUT_A) at count 100.9|.
+* Prints hold_mv = |v(OUT) at count 103 - v(OUT_A) at count 100.9|, and
+* g1_step_mv, OUT_A at count 60.9 less OUT_A at count 58.9: G1's release
+* charge at gain 8 (the column holds still over counts 42 to 61).
 .include cells/cds.spice
 
 .param tc=50n
@@ -50,12 +52,18 @@ let vo = -1
 let va = -1
 meas tran vo find v(out) at=8.15u
 meas tran va find v(out_a) at=8.045u
-if (vo lt 0) | (va lt 0)
+let g1a = -1
+let g1b = -1
+meas tran g1a find v(out_a) at=5.945u
+meas tran g1b find v(out_a) at=6.045u
+if (vo lt 0) | (va lt 0) | (g1a lt 0) | (g1b lt 0)
   echo "Error: no held output"
   quit 1
 end
 let hold = abs(vo - va) * 1000
 echo "out_v = $&vo"
+let g1step = (g1b - g1a) * 1000
 echo "hold_mv = $&hold"
+echo "g1_step_mv = $&g1step"
 .endc
 .end

@@ -31,7 +31,9 @@ VREF ref 0 0
 VREFB refb 0 {vdd}
 VLAT lat 0 0
 VLATB latb 0 {vdd}
-Xdut vdda 0 vddl col vth az azb ref refb lat latb ib1 dec1 cmp
+VPD pd 0 0
+VPDB pdb 0 {vdd}
+Xdut vdda 0 vddl col vth az azb ref refb lat latb ib1 dec1 pd pdb cmp
 CD1 dec1 0 10f
 Idp 0 xdut.d1 dc 0 ac 0.5
 Idn 0 xdut.d2 dc 0 ac -0.5
@@ -39,7 +41,7 @@ Idn 0 xdut.d2 dc 0 ac -0.5
 * open-loop copy: AZ open, DC path by inductors, AC drive through 1 F
 VAZ0 az0 0 0
 VAZB0 azb0 0 {vdd}
-Xol vdda 0 vddl col vth az0 azb0 ref refb lat latb ib2 dec2 cmp
+Xol vdda 0 vddl col vth az0 azb0 ref refb lat latb ib2 dec2 pd pdb cmp
 CD2 dec2 0 10f
 L1 xol.d1 xol.x 1G
 L2 xol.d2 xol.xr 1G
@@ -51,7 +53,7 @@ CTN tn xol.xr 1
 * third copy, auto-zero state, for the load it puts on the column
 VCOLC colc 0 dc 1.6 ac 1
 IB3 ib3 0 2u
-Xcl vdda 0 vddl colc vth az azb ref refb lat latb ib3 dec3 cmp
+Xcl vdda 0 vddl colc vth az azb ref refb lat latb ib3 dec3 pd pdb cmp
 CD3 dec3 0 10f
 
 .control

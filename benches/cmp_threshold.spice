@@ -26,7 +26,9 @@ VREF ref 0 pulse(0 {vdd} 2.5u 1n 1n 0.5u 20u)
 VREFB refb 0 pulse({vdd} 0 2.5u 1n 1n 0.5u 20u)
 VLAT lat 0 pulse(0 {vdd} 2.75u 1n 1n 0.25u 20u)
 VLATB latb 0 pulse({vdd} 0 2.75u 1n 1n 0.25u 20u)
-Xdut vdda 0 vddl col vth az azb ref refb lat latb ib dec cmp
+VPD pd 0 0
+VPDB pdb 0 {vdd}
+Xdut vdda 0 vddl col vth az azb ref refb lat latb ib dec pd pdb cmp
 * DEC drives a flop input and a short wire
 CDEC dec 0 10f
 

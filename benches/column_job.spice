@@ -16,6 +16,14 @@
 *                take either gain)
 *   hold_mv = the worst |held OUT - OUT_A just before SH opens| (count 101)
 *   err_mv = the worst input-referred row error, over-range row aside
+*   dec_exc_v = DEC's worst excursion beyond its rails over the run after the
+*               supplies have ramped, the larger of below VSS and above VDDL
+*               (review finding R16; DEC drives the first flop's D input)
+*   cl_break_ns = the least break over the rows between SH's gates turning off
+*               (SH below 5 % of VDDA and SHB above 95 %) and CL's turning on
+*               (CLN above 5 % or CLP below 95 %), at count 101 (R17)
+*   g1_step_mv = the largest |OUT_A at count 60.9 - OUT_A at count 58.9| over
+*               the gain-8 rows: G1's release charge (the column holds still)
 .include benches/macro.spice
 
 .param tc=50n
@@ -57,7 +65,8 @@ XPIX6 vpix vrst 0 sel6 pix_rst pix_tx col pixel drop=0.050 load=0
 XPIX7 vpix vrst 0 sel7 pix_rst pix_tx col pixel drop=0.500 load=0
 
 .options method=gear reltol=1e-4
-.save v(col) v(out) v(xcol.out_a) v(gain) v(valid) v(miss) v(sh)
+.save v(col) v(out) v(xcol.out_a) v(gain) v(valid) v(miss) v(sh) v(dec) v(vddl) v(vdda)
+.save v(xcol.sh) v(xcol.shb) v(xcol.xcds.cln) v(xcol.xcds.clp)
 .tran 1n {t0+8*tr+2*tc} uic
 
 .control
@@ -79,6 +88,16 @@ let drop = vector(8) * 0
 let vout = vector(8) * 0
 let bit = vector(8) * 0
 let hold = vector(8) * 0
+let brk = vector(8) * 0
+let g1s = vector(8) * 0
+let vh = -1
+meas tran vh find v(vdda) at=1u
+if vh lt 2.5
+  echo "Error: VDDA not found"
+  quit 1
+end
+let vlo = 0.05 * vh
+let vhi = 0.95 * vh
 let k = 0
 while k lt 8
   let ts = t0 + k * tr
@@ -98,6 +117,38 @@ while k lt 8
   meas tran va find v(xcol.out_a) at=$&tpre
   meas tran gb find v(gain) at=$&thold
   meas tran vl find v(valid) at=$&thold
+  let tw0 = ts + 100.5 * tc
+  let tw1 = ts + 102 * tc
+  let tsh = -1
+  let tshb = -1
+  let tcln = -1
+  let tclp = -1
+  meas tran tsh when v(xcol.sh)=$&vlo fall=1 from=$&tw0 to=$&tw1
+  meas tran tshb when v(xcol.shb)=$&vhi rise=1 from=$&tw0 to=$&tw1
+  meas tran tcln when v(xcol.xcds.cln)=$&vlo rise=1 from=$&tw0 to=$&tw1
+  meas tran tclp when v(xcol.xcds.clp)=$&vhi fall=1 from=$&tw0 to=$&tw1
+  let tg0 = ts + 58.9 * tc
+  let tg1 = ts + 60.9 * tc
+  let ga0 = -1
+  let ga1 = -1
+  meas tran ga0 find v(xcol.out_a) at=$&tg0
+  meas tran ga1 find v(xcol.out_a) at=$&tg1
+  if (tsh lt 0) | (tshb lt 0) | (tcln lt 0) | (tclp lt 0) | (ga0 lt 0) | (ga1 lt 0)
+    echo "Error: an edge of SH or CL in row $&k was not found"
+    quit 1
+  end
+  let toff = tsh
+  if tshb gt toff
+    let toff = tshb
+  end
+  let ton = tcln
+  if tclp lt ton
+    let ton = tclp
+  end
+  let brk[k] = (ton - toff) * 1e9
+  if gb gt 0.6
+    let g1s[k] = abs(ga1 - ga0) * 1000
+  end
   if (vr lt 0) | (vs lt 0) | (vo lt 0) | (va lt 0) | (gb lt 0) | (vl lt 0)
     echo "Error: a measure of row $&k found nothing"
     quit 1
@@ -133,17 +184,43 @@ while k lt 8
   let om = vout[k]
   let bk = bit[k]
   let hk = hold[k]
-  echo "row $&k: drop $&dm mV, out $&om V, gain8 bit $&bk, error $&em mV (input), hold $&hk mV"
+  let bkk = brk[k]
+  let gkk = g1s[k]
+  echo "row $&k: drop $&dm mV, out $&om V, gain8 bit $&bk, error $&em mV (input), hold $&hk mV, CL break $&bkk ns, G1 step $&gkk mV"
   if (k gt 0) & (abs(em) gt errin)
     let errin = abs(em)
   end
   let k = k + 1
 end
 let holdw = maximum(hold)
+let brkw = minimum(brk)
+let g1w = maximum(g1s)
+* DEC against its rails once the supplies have ramped (0.5 us)
+let dmax = -10
+let dmin = 10
+let vll = -1
+meas tran dmax max v(dec) from=1u
+meas tran dmin min v(dec) from=1u
+meas tran vll find v(vddl) at=1u
+if (dmax lt -9) | (dmin gt 9) | (vll lt 0.5)
+  echo "Error: DEC's extremes not measured"
+  quit 1
+end
+let exhi = dmax - vll
+let exlo = -dmin
+let exc = exhi
+if exlo gt exc
+  let exc = exlo
+end
+echo "dec_above_vddl_v = $&exhi"
+echo "dec_below_vss_v = $&exlo"
 echo "g8 = $&g8"
 echo "g1 = $&g1"
 echo "bit_errors = $&errors"
 echo "hold_mv = $&holdw"
 echo "err_mv = $&errin"
+echo "dec_exc_v = $&exc"
+echo "cl_break_ns = $&brkw"
+echo "g1_step_mv = $&g1w"
 .endc
 .end

@@ -2,9 +2,12 @@
 *
 * Wake-up, one row (500 mV), then PD rises at the end of the row and the
 * macro stays powered down; the VDDA current is averaged from 5 to 8 us after
-* PD, once the bias and every mirror have gone off. VDDL stays on, so the
-* shifters hold their levels and draw no crowbar current.
-* Prints ipd_na.
+* PD, once the bias and every mirror have gone off, and again from 20 to 23 us
+* after PD: every bias gate is driven to its off rail in power-down (review
+* finding R15), so the current has settled and the two windows agree. VDDL
+* stays on, so the shifters hold their levels and draw no crowbar current.
+* Prints ipd_na (the first window), ipd_late_na (the second) and
+* ipd_drift_pct = 100 |late - early| / early.
 .include benches/macro.spice
 
 .param tc=50n
@@ -21,12 +24,23 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
 .options method=gear reltol=1e-4
 .save i(vdda) v(out)
-.tran 2n {tpd+8u} uic
+.tran 2n {tpd+23u} uic
 .control
 run
-* PD at edge 190 (9.5 us): 5 to 8 us after it
+* PD at edge 190 (9.5 us): 5 to 8 us and 20 to 23 us after it
+let iavg = 1
+let ilate = 1
 meas tran iavg avg i(vdda) from=14.5u to=17.5u
+meas tran ilate avg i(vdda) from=29.5u to=32.5u
+if (iavg gt 0) | (ilate gt 0)
+  echo "Error: a power-down current window was not measured"
+  quit 1
+end
 let ipd = -iavg * 1e9
+let ipdl = -ilate * 1e9
+let drift = 100 * abs(ipdl - ipd) / ipd
 echo "ipd_na = $&ipd"
+echo "ipd_late_na = $&ipdl"
+echo "ipd_drift_pct = $&drift"
 .endc
 .end

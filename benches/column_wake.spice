@@ -1,17 +1,20 @@
 * column_wake: power-down release to a settled first sample, whole macro
 *
-* The macro powers up and sits powered down for 2.3 us with the hold cap at
-* 0 V (as after a long power-down); PD is then first sampled low at edge 46 with a ROW_START in
-* the same clock (review finding R9), so the request is held through the 60
-* counts of wake-up and served at their end. Three rows follow with the same
-* 50 mV drop (gain 8); the third is the settled reference.
-* Prints wake_us: from the PD edge (edge 46) to the hold (count 101) of the
+* The macro powers up and sits powered down for 24.5 us with the hold cap at
+* 0 V, longer than the power-down current takes to settle (column_pd reads it
+* 5 to 8 and 20 to 23 us after PD; review finding R15), so the wake-up starts
+* from the settled power-down state. PD is then first sampled low at edge 500
+* with a ROW_START in the same clock (review finding R9), so the request is
+* held through the 60 counts of wake-up and served at their end. Three rows
+* follow with the same 50 mV drop (gain 8); the third is the settled
+* reference.
+* Prints wake_us: from the PD edge (edge 500) to the hold (count 101) of the
 * first row whose held output lies within 0.8 mV of the reference; a run in
 * which neither the first nor the second row does is an error, not a figure.
 .include benches/macro.spice
 
 .param tc=50n
-.param te=46*tc
+.param te=500*tc
 .param tr=104*tc
 .param t0={te+60*tc}
 VPDIN pdin 0 pwl(0 {vddl} {te-0.5*tc} {vddl} {te-0.5*tc+1n} 0)
@@ -32,7 +35,7 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.050 load=1
 .control
 run
 let tc = 50e-9
-let te = 46 * tc
+let te = 500 * tc
 let tr = 104 * tc
 let t0 = te + 60 * tc
 let v = vector(3) * 0

@@ -15,7 +15,8 @@
 * k x 50 ns) and RST_N are driven here; the including deck drives PD and ROW_START (1.2 V, nodes pdin and
 * rowstart, changing half a clock before an edge) and the pixel's charge (a
 * current into xpix.fd).
-* Probe nodes: col, out, xcol.out_a, gain, valid, ready, miss and the phases.
+* Probe nodes: col, out, dec, xcol.out_a, gain, valid, ready, miss and the
+* phases.
 .include cells/column.spice
 .include cells/cds.spice
 .include benches/pixel.spice
@@ -29,6 +30,14 @@ VRSTN rstn 0 pwl(0 0 1025n 0 1026n {vddl})
 
 * the macro
 XCOL vdda vddl 0 col vcm vth out dec p1 p2 g1 az ref lat sh pd column
+
+* DEC's receiver: the D input of the sequencer's first flop, the kit's
+* sg13g2_dfrbp_1 (the gates of its XN0 and XP1, lv 0.42/0.13 um, whose drain
+* Db is an inverter output), and 5 fF of wire
+XFDN fdb dec 0 0 sg13_lv_nmos w=0.42u l=0.13u
+XFDP fdb dec vddl vddl sg13_lv_pmos w=0.42u l=0.13u
+CFDB fdb 0 2f
+CDECW dec 0 5f
 
 * the sequencer: one input and one output vector, most significant bit first
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)

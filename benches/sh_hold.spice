@@ -1,8 +1,12 @@
 * sh_hold: sample-and-hold pedestal, droop and on-resistance
 .include cells/sh.spice
+.include cells/ls.spice
 *
-* Five copies of the sample-and-hold track their IN for 1 us and hold at t = 1 us: SH falls
-* from {vdd} to 0 and SHB rises from 0 to {vdd} in 2 ns (a level-shifter edge).
+* Five copies of the sample-and-hold track their IN for 1 us and hold at t = 1 us. Each copy
+* is driven as in the column: by its own level shifter (cells/ls.spice) from a 1.2 V phase
+* that falls at 1 us with a 0.5 ns edge (the sequencer's bridge), so SH and SHB carry the
+* shifter's real edges and skew, each loaded as in the column by one S/H and the CL
+* interlock's gates in cds.spice (about 9 fF on SH, 2 fF on SHB).
 *   X1 IN 0.9 V and X2 IN 1.95 V: IN stays put while OUT holds
 *   X3 IN 1.4 V: IN stays put
 *   X4 IN 0.9 V -> 1.95 V and X5 IN 1.95 V -> 0.9 V, 200 ns after hold (the OTA output moving
@@ -16,23 +20,39 @@
 * Every figure is computed from measures that must succeed: a failed measure stops the run.
 
 VDD  vdda 0 {vdd}
-VSH  sh  0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
-VSHB shb 0 PWL(0 0 1u 0 1.002u {vdd})
+VDDL vddl 0 {vddl}
+VSHL shl 0 PWL(0 {vddl} 1u {vddl} 1.0005u 0)
 
 VI1 in1 0 0.9
 VI2 in2 0 1.95
 VI3 in3 0 1.4
 VI4 in4 0 PWL(0 0.9 1.2u 0.9 1.21u 1.95)
 VI5 in5 0 PWL(0 1.95 1.2u 1.95 1.21u 0.9)
-X1 vdda 0 in1 out1 sh shb sh
-X2 vdda 0 in2 out2 sh shb sh
-X3 vdda 0 in3 out3 sh shb sh
-X4 vdda 0 in4 out4 sh shb sh
-X5 vdda 0 in5 out5 sh shb sh
+XL1 vdda vddl 0 shl sh1 shb1 ls
+CS1 sh1 0 9f
+CSB1 shb1 0 2f
+X1 vdda 0 in1 out1 sh1 shb1 sh
+XL2 vdda vddl 0 shl sh2 shb2 ls
+CS2 sh2 0 9f
+CSB2 shb2 0 2f
+X2 vdda 0 in2 out2 sh2 shb2 sh
+XL3 vdda vddl 0 shl sh3 shb3 ls
+CS3 sh3 0 9f
+CSB3 shb3 0 2f
+X3 vdda 0 in3 out3 sh3 shb3 sh
+XL4 vdda vddl 0 shl sh4 shb4 ls
+CS4 sh4 0 9f
+CSB4 shb4 0 2f
+X4 vdda 0 in4 out4 sh4 shb4 sh
+XL5 vdda vddl 0 shl sh5 shb5 ls
+CS5 sh5 0 9f
+CSB5 shb5 0 2f
+X5 vdda 0 in5 out5 sh5 shb5 sh
 
 * on-resistance copy: IN swept in the DC run; the 1 uA bench load is set to 0 for the transient
 VRIN rin 0 1.4
-XR vdda 0 rin rout sh shb sh
+XLR vdda vddl 0 shl shr shbr ls
+XR vdda 0 rin rout shr shbr sh
 IRL rout 0 1u
 
 .option method=gear reltol=1e-4

@@ -35,7 +35,4 @@ XMQI  IB   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ IB diode gate to 
 XMQC  VNC  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ cascode gate to VSS
 XMQS  VNS  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ sink gate to VSS
 XMQO  OUT  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ OUT to VSS: the OTA's NMOS cascode off
-CW1   VNC  VSS  20f                                     $ wire load
-CW2   VNS  VSS  20f                                     $ wire load
-CW3   IB   VSS  20f                                     $ wire load
 .ends boost_p

@@ -14,11 +14,15 @@
 *                      is Cin's own sampled kT/C).
 *
 *   CL is closed by a local 3.3 V interlock, not by SHB alone: its gate rises
-*   only when SH is low AND SHB is high, i.e. once the S/H gate is fully open.
-*   With CL on SHB directly, a shifter skew of up to 5 ns lets both gates
-*   conduct at count 101 and the 1 pF hold cap shares charge with CL (with 1 pF
-*   of CL, 150 mV of a 1.31 V sample went in 5 ns). CL opening at count 61 needs no
-*   such care: the OTA is then driving the transfer anyway.
+*   only when SH is low AND SHB is high, i.e. once the S/H gate is fully open,
+*   and then only after an RC delay (40.8 kohm rppd, 200 fF MIM), so the
+*   break between the S/H gates turning off and CL's turning on is several ns
+*   at every corner by design, not a race of gate delays (review finding R17:
+*   0.14 to 0.22 ns without the delay). With CL on SHB directly, a shifter
+*   skew of up to 5 ns lets both gates conduct at count 101 and the 1 pF hold
+*   cap shares charge with CL (with 1 pF of CL, 150 mV of a 1.31 V sample went
+*   in 5 ns). CL opens at count 61 without the delay: the OTA is then driving
+*   the transfer anyway.
 *
 *   Ports: phases are 3.3 V pairs from the level shifters (X high = closed).
 *   IB, IB_BN, IB_BP are the bias block's 2 uA sinks for the OTA and boosters.
@@ -45,21 +49,48 @@ XMP2N COL P2  CIN VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 XMP2P COL P2B CIN VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 
 * G1: transmission gate, C7's far plate to OUT_A (0.9 to 2.0 V).
-*   Same size as P2: 0.7 pF through 4 kohm settles in 3 ns; its release
-*   charge at count 59 lands on C7's floating plate, not on SUM.
-XMG1N C7B G1  OUT_A VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XMG1P C7B G1B OUT_A VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+*   Same size as P2: 0.7 pF through 4 kohm settles in 3 ns. When G1 opens at
+*   count 59 (gain 8) its channel charge splits between OUT_A and C7's
+*   floating plate C7B; what lands on C7B passes through C7 onto SUM and moves
+*   OUT_A by q/Cf (16 mV at OUT_A, 2 mV input-referred, without dummies).
+*   Half-size dummies on C7B take that half back. Each must turn on after its
+*   main device turns off, or it draws its charge through G1 from OUT_A: the
+*   shifter's rising output leads its falling one, so the NMOS dummy's gate is
+*   G1 inverted here (G1D), not G1B (with G1B: 12.9 mV). What is left, 0.3 to
+*   0.7 mV at OUT_A over the corners with the drawn array (3.1 to 3.3 mV on its
+*   schematic), is the same each row, since OUT_A sits near VCM at count 59: a
+*   fixed gain-8 offset that the digital correction removes.
+XMG1N  C7B G1  OUT_A VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+XMG1P  C7B G1B OUT_A VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XMG1IP G1D G1  VDDA  VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMG1IN G1D G1  VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMG1DN C7B G1D C7B   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMG1DP C7B G1  C7B   VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 
-* CL interlock: CLN = NOR(SH, not SHB); CLP = not CLN.
-*   Minimum 3.3 V logic (N 0.3u, P 0.6u/1.2u, L 0.45u): its own delay of a
-*   few ns only adds to the break before CL closes.
+* CL interlock: CLF = NOR(SH, not SHB); CLR = CLF through RD and CD;
+*   CLN = NOR(SH, not SHB, not CLR); CLP = not CLN.
+*   Minimum 3.3 V logic (N 0.3u, P 0.6u, series P 1.2u or 1.8u, L 0.45u).
 XMI1P SHX SHB VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMI1N SHX SHB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
-* NOR: series PMOS (twice as wide to match the single NMOS pull-down)
-XMN1P NOR1 SH  VDDA VDDA sg13_hv_pmos w=1.2u l=0.45u ng=1
-XMN2P CLN  SHX NOR1 VDDA sg13_hv_pmos w=1.2u l=0.45u ng=1
-XMN1N CLN  SH  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMN2N CLN  SHX VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+* NOR2: series PMOS (twice as wide to match the single NMOS pull-down)
+XMF1P NORF SH  VDDA VDDA sg13_hv_pmos w=1.2u l=0.45u ng=1
+XMF2P CLF  SHX NORF VDDA sg13_hv_pmos w=1.2u l=0.45u ng=1
+XMF1N CLF  SH  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMF2N CLF  SHX VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+* delay: RC = 8.2 ns at typical (about 6 to 10 over the corners); CLRB falls
+*   at mid-supply, 0.5 to 0.9 RC after CLF rises
+XRD   CLF  CLR  VSS rppd w=0.5u l=80u b=0
+XCD   CLR  VSS  cap_cmim w=11.5u l=11.5u
+XMI3P CLRB CLR VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMI3N CLRB CLR VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+* NOR3: CL's gate rises once SH is low, SHB high and the delay run out, and
+*   falls as soon as SH rises or SHB falls
+XMN1P NOR1 SH   VDDA VDDA sg13_hv_pmos w=1.8u l=0.45u ng=1
+XMN2P NOR2 SHX  NOR1 VDDA sg13_hv_pmos w=1.8u l=0.45u ng=1
+XMN3P CLN  CLRB NOR2 VDDA sg13_hv_pmos w=1.8u l=0.45u ng=1
+XMN1N CLN  SH   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMN2N CLN  SHX  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMN3N CLN  CLRB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMI2P CLP CLN VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMI2N CLP CLN VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
 

@@ -9,11 +9,16 @@
 * diode. During AZ each input is shorted to its own drain (input offset
 * storage on X and X'); that loop has about 93 deg of phase margin.
 * StrongARM latch on LAT, an equal inverter on each of its outputs, a NOR SR
-* latch cleared by AZ to gain 1, output inverter on VDDL (DEC is a 1.2 V
+* latch cleared by AZ to gain 1, then two inverters on VDDL (DEC is a 1.2 V
 * signal). LATB is not needed: the latch is clocked by LAT alone.
-* Bias: the IB pin takes a diode-connected PMOS carrying the 2 uA IB_CMP sink;
-* with no sink current it floats to VDDA and every mirror is off.
-.subckt cmp VDDA VSS VDDL COL VTH AZ AZB REF REFB LAT LATB IB DEC
+* Output: the first VDDL inverter takes Q's 3.3 V swing on its gates; only
+* the second, whose gates swing no more than VDDL, drives the pin, so no
+* 3.3 V edge couples into DEC (review finding R16: one hv inverter on QB left
+* DEC 0.35 to 0.44 V below VSS and 0.3 to 0.4 V above VDDL).
+* Bias: the IB pin takes a diode-connected PMOS carrying the 2 uA IB_CMP sink.
+* Power-down (PD high, PDB low): IB, NB and the preamp drains go to their off
+* rails, so no bias gate floats and the supply current settles at once (R15).
+.subckt cmp VDDA VSS VDDL COL VTH AZ AZB REF REFB LAT LATB IB DEC PD PDB
 
 * ---- sampling capacitors (top plate, first, on the comparator side) ----
 XCS X COL cap_cmim w=8.12u l=8.12u                   ; Cs = 100 fF
@@ -41,6 +46,10 @@ XMPN NB IB VDDA VDDA sg13_hv_pmos w=1u l=4u          ; one unit, 0.4 uA into the
 XMNB NB NB VSS VSS sg13_hv_nmos w=1u l=4u            ; NMOS diode, one unit
 CWN NB VSS 20f                                       ; wire load
 XMNT T NB VSS VSS sg13_hv_nmos w=1u l=4u m=10        ; tail, 10 units = 4 uA
+XMQI IB PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u    ; power-down: IB diode gate to VDDA, every PMOS mirror off
+XMQN NB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u       ; power-down: tail gate to VSS
+XMQ1D D1 PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u   ; power-down: D1 (and X through AZ) to VDDA, not drifting up its diode
+XMQ2D D2 PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u   ; same for D2 and X'
 
 * ---- preamp ----
 XM1 D1 X T VSS sg13_hv_nmos w=2u l=1u                ; input pair, 2 um2: gm ~ 25 uS at 2 uA (moderate inversion)
@@ -88,7 +97,13 @@ XMB2 QB Q B1 VDDA sg13_hv_pmos w=1u l=0.45u          ; series
 XMB3 QB SA VSS VSS sg13_hv_nmos w=0.3u l=0.45u       ; NOR2 pull-down, minimum
 XMB4 QB Q VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; NOR2 pull-down, minimum
 
-* ---- output inverter on VDDL: DEC = not QB ----
-XMOP DEC QB VDDL VDDL sg13_hv_pmos w=2u l=0.45u      ; hv: its gate sees VDDA; wide for ~1 V of gate drive
-XMON DEC QB VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; pull-down, gate drive VDDA
+* ---- output: two inverters on VDDL, DEC = Q ----
+* QL's 80 fF divides the 3.3 V gate swing's coupling down and slows QL's edges
+* to a few nanoseconds, so the small pin driver follows its input and DEC
+* stays within about 30 mV of its rails (a bare QL edge of 0.15 ns left 0.13 V).
+XMOP1 QL Q VDDL VDDL sg13_hv_pmos w=1u l=0.45u      ; step-down: gates swing 3.3 V, output only to VDDL; Vsg = VDDL when on
+XMON1 QL Q VSS VSS sg13_hv_nmos w=0.3u l=0.45u      ; minimum: gate drive VDDA
+XCQL QL VSS cap_cmim w=7.2u l=7.2u                  ; 80 fF: QL's edges slowed, its coupled bumps under 20 mV
+XMOP DEC QL VDDL VDDL sg13_hv_pmos w=0.6u l=0.45u   ; pin driver, gates swing only to VDDL; small: little Cgd onto DEC
+XMON DEC QL VSS VSS sg13_hv_nmos w=0.3u l=0.45u     ; minimum; a flop input and a short wire need no more
 .ends cmp

@@ -28,7 +28,7 @@ XBIAS VDDA VSS PD PDB IB_OTA IB_BN IB_BP IB_CMP bias
 XCDS VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB_OTA IB_BN IB_BP PD PDB cds
 
 * gain-decision comparator on the column, decision out at 1.2 V
-XCMP VDDA VSS VDDL COL VTH AZ AZB REF REFB LAT LATB IB_CMP DEC cmp
+XCMP VDDA VSS VDDL COL VTH AZ AZB REF REFB LAT LATB IB_CMP DEC PD PDB cmp
 
 * sample-and-hold: OUT_A onto the 1 pF hold cap
 XSH VDDA VSS OUT_A OUT SH SHB sh

@@ -52,9 +52,4 @@ XMQD  D    PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ mirror gate to VD
 XMQP  VBP2 PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ PMOS cascode gate to VDDA
 XMQN  VBN  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ sink gates to VSS
 XMQC  VBNC PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ NMOS cascode gate to VSS
-* --- wire loads on bias nets ---
-CW1   IB   VSS  20f                                         $ wire load
-CW2   VBN  VSS  20f                                         $ wire load
-CW3   VBNC VSS  20f                                         $ wire load
-CW4   VBP2 VSS  20f                                         $ wire load
 .ends ota

@@ -395,7 +395,7 @@ if abs(chk_cp) > 0.02
   quit 1
 end
 echo "iota_ua = $&iota"
-let iotac = iota - ib_ota_ua - ib_bn_ua - ib_bp_ua
+let iotac = iota - ($iov + $inv + $ipv) * 1e6
 echo "iota_core_ua = $&iotac"
 
 * run 1: voltage injection

@@ -267,3 +267,23 @@ the OTA's next issue).
 the OTA then needs about 1 us to bias up, inside the 60-count wake-up:
 column_wake holds a settled first sample 8.05 us after PD at every corner,
 the hold cap starting from 0 V.
+
+## Met in the second issue's work (helpers' notes, schematic or first extraction)
+
+**DEC undershot 0.136 V with a first two-stage output**: QL's 0.15 ns edge
+coupled through the pin driver's Cgd. Fix: 80 fF on QL and a minimum pin
+driver; DEC within 27 mV of its rails at five corners (column_job).
+
+**G1's dummies on G1B barely helped** (16.1 to 12.9 mV at OUT_A): the
+shifter's rising output leads its falling one. Fix: the NMOS dummy gated by
+a local inverter of G1; 0.25 to 0.68 mV with the drawn array.
+
+**Floating C7 in the array**: a bench holding C7 hid C7-CF and C7-CIN
+coupling (cds_settle g8 7.63). Fix: VSS fences, plane and shields, CF and C7
+on opposite sides; g8 error +0.05 %.
+
+**The first OTA layout lost 17 deg of PM** (56.5 deg, 3.27 pF of wiring).
+Fix: metal5 spines over each net's pins, sensitive nets on the lowest
+tracks; 965 fF, ota_pm 68.6 deg at typical on the extraction (not yet in
+the column benches: ota_loop found no operating point at slow_cold and
+low_bias with the extracted OTA).

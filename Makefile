@@ -10,7 +10,7 @@ SHELL := /bin/bash
 IVERILOG ?= iverilog
 BENCH ?= column_job
 CORNER ?= typical
-CONFIGS := signoff/sakavel.toml signoff/ls.toml
+CONFIGS := signoff/sakavel.toml signoff/ls.toml signoff/ota.toml signoff/caparray.toml
 
 RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

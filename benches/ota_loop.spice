@@ -77,8 +77,15 @@ x1 VDDA VSS INP INN OUT IB IB_BN IB_BP VSS VDDA ota
 .nodeset v(IB)={vdd-0.9} v(IB_BN)={vdd-0.9} v(IB_BP)={vdd-0.9}
 .nodeset v(x1.xbp.f1)=0.7 v(x1.xbp.f2)=0.7 v(x1.xbp.t)=1.16 v(x1.xbp.vnc)=1.55 v(x1.xbp.vns)=0.72 v(x1.xbp.n1)={vdd-0.9}
 .nodeset v(x1.xbn.f1)={vdd-0.34} v(x1.xbn.f2)={vdd-0.34} v(x1.xbn.t)={vdd-1.39} v(x1.xbn.vpc)={vdd-1.27} v(x1.xbn.vnt)=0.72 v(x1.xbn.n1)=0.7
+* the same nets as the drawn cell's extraction names them (flat)
+.nodeset v(x1.xbp_f1)=0.7 v(x1.xbp_f2)=0.7 v(x1.xbp_t)=1.16 v(x1.xbp_vnc)=1.55 v(x1.xbp_vns)=0.72 v(x1.xbp_n1)={vdd-0.9}
+.nodeset v(x1.xbn_f1)={vdd-0.34} v(x1.xbn_f2)={vdd-0.34} v(x1.xbn_t)={vdd-1.39} v(x1.xbn_vpc)={vdd-1.27} v(x1.xbn_vnt)=0.72 v(x1.xbn_n1)=0.7
 .ends otan
 
+* Add 1 Tohm from every node to ground: with the extracted OTA, Newton found
+* no operating point at low_bias and ss corners and the transient fallback left
+* the 2.1 V copies unsettled; 1000 x RD, far above every output resistance.
+.option rshunt=1e12
 Vdd  vdda 0 {vdd}
 Vddr vddr 0 {vdd}
 Vcm  vcm  0 0.9

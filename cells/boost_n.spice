@@ -37,4 +37,5 @@ XMQI  IB   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ IB diode gate to 
 XMQC  VPC  PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ cascode gate to VDDA
 XMQO  OUT  PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ OUT to VDDA: the OTA's PMOS cascode off
 XMQT  VNT  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ tail gate to VSS
+XMQM  N1   PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ load-mirror gate to VSS (floats otherwise)
 .ends boost_n

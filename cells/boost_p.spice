@@ -32,6 +32,7 @@ XMP4  OUT  N1   VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1   $ mirror output 1 uA
 XCC   OUT  VSS  cap_cmim w=10u l=10u                    $ about 150 fF (input pair gm about 12 uS)
 * --- power-down pulls: minimum devices, off in operation ---
 XMQI  IB   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ IB diode gate to VDDA
+XMQM  N1   PDB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1   $ load-mirror gate to VDDA (floats otherwise)
 XMQC  VNC  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ cascode gate to VSS
 XMQS  VNS  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ sink gate to VSS
 XMQO  OUT  PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   $ OUT to VSS: the OTA's NMOS cascode off

@@ -48,6 +48,7 @@ CWN NB VSS 20f                                       ; wire load
 XMNT T NB VSS VSS sg13_hv_nmos w=1u l=4u m=10        ; tail, 10 units = 4 uA
 XMQI IB PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u    ; power-down: IB diode gate to VDDA, every PMOS mirror off
 XMQN NB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u       ; power-down: tail gate to VSS
+XMQT T PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u      ; power-down: tail node to VDDA (pair off, no float)
 XMQ1D D1 PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u   ; power-down: D1 (and X through AZ) to VDDA, not drifting up its diode
 XMQ2D D2 PDB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u   ; same for D2 and X'
 

@@ -1,41 +1,350 @@
-Second review of the plan: cases that held
-==========================================
+Sakavel review table
+====================
 
-The cases of the second review of the plan (filed as an issue), each checked
-by the shortest simulation that shows it. Only the cases that held for the
-plan are entered here; each names the fix and the row that now guards it.
-The review's second case (a threshold bisection by alterparam redrawing the
-mismatch at each step) did not hold on these tools: under signoff, ngspice 45
-kept one sample's draw through reset and through alterparam with reset (the
-comparator's stored offset stayed 1473.3247 uV in one sample both ways). The
-bench changes the step with alter and no reset anyway, and prints the stored
-offset's change through the bisection (row thr_redraw, 0 in every sample).
+This table lists every finding of the design review. R1 to R13 come from the
+review of the plan, R14 to R20 from its section Review of the first landing,
+and R21 to R24 from its section Review of the remaining plan. After them come
+the cases of the second review of the plan (filed as an issue) that held. For
+each finding you get the failing case, its severity as judged at a design
+review, the fix (or why there is none yet), the bench and row that guard it,
+and the latest result with the run that gave it.
 
-1. CL closed on the edge that opened SH
----------------------------------------
+How to read the results:
 
-In the plan, CL (1 pF on OUT_A) closed on SHB, the complement of the S/H
-phase from the same level shifter, whose two outputs may be up to 5 ns apart.
-With SHB rising 5 ns before SH fell, both transmission gates conducted and
-the hold cap shared its charge with CL, which was still near VCM from the
-reset phase: a 50 mV gain-8 row (OUT_A at 1.31 V) lost 150 mV
-(benches/cds_hold.spice run on a copy of cds.spice with CL on SHB, typical).
-Fix: cells/cds.spice closes CL through a local 3.3 V interlock,
-CL = NOR(SH, not SHB), so CL closes only once both of the S/H gates are off.
-The same bench then gave 0.43 mV, the S/H pedestal alone; with CL at 2 pF
-(taken later for noise) it gives 0.32 to 0.74 mV over the five corners (third
-whole run of `signoff run signoff/sakavel.toml`, 2026-12-22).
-Rows: hold_skew (cds_hold, at most 1 mV, five corners) and job_hold
-(column_job, the held OUT against OUT_A before SH opens, with the real
-shifters, at most 3 mV).
+- *Third whole run* means `signoff run signoff/sakavel.toml` of 2026-12-22,
+  the run that the README quotes in its section Results, on the schematic.
+  That run came before the fixes for R14 to R21 and before any cell was
+  drawn. The next whole run replaces its figures.
+- A *one-bench run* is `signoff sim CONFIG BENCH --corner C`, and the cell
+  names its configuration and corner.
+- The results for R15 to R21 are the figures recorded so far. They will be
+  updated from the next whole run. Where no run is recorded, the cell says
+  so.
+- You can run the whole table yourself with `make test`. Each run writes every
+  row's figure to build/signoff/sakavel/spec/table.md.
 
-2. The booster loops and the preamp's auto-zero loop had no stability check
----------------------------------------------------------------------------
+Open findings have an entry in the project's pending list, and their cell
+gives its key. The second review's case 2 did not hold on these tools: a
+threshold bisection by alterparam did not redraw the mismatch. Under signoff,
+ngspice 45 kept the same draw for a sample through reset and through
+alterparam with reset: the stored offset stayed 1473.3247 uV both ways. The
+bench changes its step with alter and no reset anyway. Row thr_redraw
+(cmp_threshold, at most 1 uV, 30 samples) guards it, and it read 0 in every
+sample (design notes, section Blocks built by helpers).
 
-The plan broke only the main OTA loop for AC; a booster with little margin
-inside a well-behaved main loop would have passed every row.
-Fix: benches/ota_loop.spice prints the phase margin of each booster's own
-loop at both ends of the output range (OUT at 0.8 V and 2.1 V), and
-benches/cmp_az.spice the preamp's margin in auto-zero.
-Rows: pm_boost_n, pm_boost_p (ota_loop) and pm_az (cmp_az), at least 60
-degrees at the five corners.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design (or why none)
+     - Shown by (bench, row)
+     - Latest result (run)
+   * - R1 Threshold sigma ignored the input divider
+     - With Cs and Cr both on X, a column step reached X at 0.38. Offsets at X
+       therefore counted 2.7 times at the column: the worst case was 125 mV
+       against a 120 mV limit (worked through).
+     - high
+     - Cr on the replica X', Cs = Cr = 100 fF, latch pair at least 2 um2
+       (cells/cmp.spice).
+     - cmp_threshold, five corners by 30 samples; row threshold.
+     - Met: 97.2 to 103.7 mV, mean +/- 3 sigma, worst corner fast_hot (third
+       whole run).
+   * - R2 OTA stability checked in its easiest loop
+     - In the hold window beta is about 0.8 with about 0.2 pF on OUT_A. That
+       gives a crossover near 100 MHz and a phase margin of 45 to 50 deg. The
+       ringing frozen when G1 opens reaches the gain-8 output seven-fold
+       (worked through).
+     - high
+     - CL on OUT_A whenever SH is open: at least 1 pF, 2 pF since the noise
+       attempts (cells/cds.spice).
+     - ota_loop, least PM over reset, hold and amplify: row ota_pm. Gain 8
+       apart: row pm_g8.
+     - Met: 71.8 deg (low_bias). Gain 8: 91.3 deg (third whole run). With the
+       bias cell's currents: see R18.
+   * - R3 Noise excess factor unrealistic, white noise counted twice
+     - The excess factor of a folded cascode is about 2.3, not 1.4, so the
+       reset term grew to 126 uV and the total to 138 uV. Applying the CDS
+       weighting to white noise also doubled it (worked through).
+     - high
+     - CL raises the reset-phase load. White noise is frozen once per phase;
+       only flicker noise gets the CDS weighting.
+     - cds_noise prints each term beside the total; row noise_g8 (85 C).
+     - Met: 127.4 to 145.1 uV, an estimate (third whole run). The method has
+       since changed: see R14.
+   * - R4 REF never switched off
+     - From the second row on, Cr's far plate sat on VTH through auto-zero, so
+       the REF edge stepped nothing. The threshold fell to about 0 mV, and
+       every drop of a few mV took gain 1 (worked through).
+     - high
+     - REF goes off at count 60, with a break-before-make changeover to VTH
+       (rtl/seq.sv, cells/cmp.spice).
+     - column_job, eight rows in one transient: row job_bits. Also a
+       seq_bench assertion that REF is low whenever AZ is high.
+     - column_job met: 0 bit errors at every corner (third whole run). The
+       seq_bench assertion was not run because seq_bench is not built
+       (pending key sakavel:spec:seq_bench).
+   * - R5 Decision sampled early; a late decision kept the last row's bit
+     - Only 35 ns were left against a 100 ns budget. The SR latch still held
+       the last row's gain 8, so a 500 mV row clipped at gain 8 and GAIN said
+       8 (worked through).
+     - high
+     - AZ clears the SR latch to gain 1. LAT at 55, flops at 57 and 58
+       (rtl/seq.sv, cells/cmp.spice).
+     - cmp_threshold prints dec_ns: row dec_time. column_job runs a 1.0 V
+       row after rows that took gain 8.
+     - Met: DEC 1.7 ns after LAT at worst (high_vdsat), 0.97 ns at low_bias.
+       The 1.0 V row took gain 1 at every corner (third whole run).
+   * - R6 Booster bias had no way into the OTA
+     - ota and cds had a single IB pin, so the boosters' tails would float
+       and the gain fall to 65 to 75 dB (worked through).
+     - high
+     - ota and cds carry IB, IB_BN and IB_BP, and the bias block sinks each.
+     - ota_loop gain_db, least over OUT 0.8 to 2.1 V: row ota_gain. Also
+       column_job.
+     - Met: 117.4 dB at worst, fast_hot (third whole run).
+   * - R7 Bandwidth budget contradicted the current budget
+     - A 10 MHz gain-8 loop crossover needs about 0.8 mS, which is over
+       100 uA (worked through).
+     - medium
+     - gm at least 130 uS, loop crossover at least 1.6 MHz, slew for 1.05 V.
+     - cds_settle, with the hold cap starting from either end: row
+       settle_g8.
+     - Met on the schematic: 0.42 to 0.58 us (third whole run). Not yet run
+       with the drawn cells (pending key layout).
+   * - R8 Shifters never simulated at low VDDL against high VDDA
+     - The corners move both supplies together. The worst case, where a
+       1.08 V gate must overpower a PMOS at 3.6 V, was never simulated
+       (worked through).
+     - medium
+     - Sized NMOS pull-downs (cells/ls.spice). A configuration of the
+       project's own (signoff/ls.toml) covers {sf, 3.6 V, 1.08 V, -20 C} and
+       {fs, 3.0 V, 1.32 V, 85 C}.
+     - ls_delay in that configuration: rows ls_delay and ls_skew.
+     - Met: delay 1.62 ns, skew 0.43 ns, SIGNOFF PASS
+       (`signoff run signoff/ls.toml`, 2026-12-22).
+   * - R9 Row requests lost at power-down and reset changes
+     - A ROW_START in the clock that PD falls, or one pending when PD rose,
+       was neither served nor missed (worked through).
+     - medium
+     - PD and ROW_START are synchronous to CLK. Outside reset, every
+       ROW_START is served or answered by exactly one MISS (rtl/seq.sv).
+     - column_wake with ROW_START in the clock that PD falls: row wake. Also
+       seq_bench cases at PD fall -1, 0, +1 and +2 clocks, PD rising with a
+       request pending, ROW_START at 103 and 104, and RST_N in each phase.
+     - column_wake met: 8.05 us at every corner, request served (third whole
+       run). The seq_bench cases were not run because seq_bench is not built
+       (pending key sakavel:spec:seq_bench). See also R24.
+   * - R10 Corners missed the bias current's extremes
+     - A beta multiplier's current scales as 1/(mu Cox R^2). The lowest
+       current is therefore at ff with R high and cold, which no corner
+       covered (worked through).
+     - medium
+     - Five locked corners, adding low_bias and high_vdsat.
+     - Every binding row at the five corners.
+     - Every binding row that is built met at the five corners (third whole
+       run). For ota_loop, see R18.
+   * - R11 No row reached the ends of the signal range
+     - The job rows spanned only 20 to 500 mV. There was no dark row, no drop
+       at the threshold, no full scale or over-range, and no hold cap
+       starting at the far end.
+     - medium
+     - column_job drops 1.3 V, 0, 95 mV, 110 mV, 1.0 V, 20 mV, 50 mV and
+       500 mV. The hold cap starts from the far end.
+     - column_job: rows job_g8, job_g1, job_bits and job_err. Also
+       cds_settle and column_wake.
+     - Met: gain 8 8.006 to 8.013, gain 1 0.9996 to 1.0012, no bit error,
+       worst row error 1.34 mV (third whole run).
+   * - R12 The planned pixel could not give the column's reset level
+     - A soft reset through an sg13_hv follower gives VR of about 1.1 V at
+       slow_cold, so a full-scale drop lands near 0.1 V (worked through).
+     - medium
+     - The bench pixel resets FD hard to 2.5 V, with RST and TX driven at
+       3.6 V (benches/pixel.spice).
+     - column_job's 1.0 V and 1.3 V rows at slow_cold and high_vdsat.
+     - Met: both rows ran and took gain 1 at those corners, VR 1.47 and
+       1.50 V (third whole run).
+   * - R13 Benches drove their phases at a fixed 3.3 V
+     - At the 3.0 V and 3.6 V corners, fixed 3.3 V phases hide changes in
+       switch resistance and injection.
+     - low
+     - 3.3 V phases and supplies come from {vdd}, 1.2 V ones from {vddl}.
+       Only the pixel's own sources are fixed, written {V + 0}.
+     - Each deck.
+     - The decks of the third whole run were searched line by line. For this
+       table, only the source lines of cds_weights, ota_wrong, ota_gain and
+       column_pd were read, and they follow the rule. The other decks were
+       not searched again.
+   * - R14 Noise estimate weights the sampled charges wrongly
+     - cds_noise counted the reset level once, with weight 1. By transient,
+       a bump at P1's opening reaches the output with weight 0.36 and one at
+       P2's with 0.64, and G1's opening (40 to 49 uV) was left out. Counted
+       by event, the estimate is 94 to 105 uV, not 127 to 145 uV.
+     - medium
+     - cds_noise (with cds_noise.py) counts four sampling events with their
+       own weights: P1 1/8, P2 7/8, G1 1, SH. Flicker noise is CDS-weighted.
+       Row noise_g8 is an estimate from .noise and says so.
+     - cds_weights measures each event's weight by a bump timed at its
+       opening: row noise_weights (at most 0.05). cds_noise: row noise_g8.
+     - fast_hot with the drawn array: 105.7 uV, w_err 0.0026 (one-bench runs
+       of cds_noise and cds_weights, signoff/sakavel.toml). The design notes,
+       section CDS stage, give 105.4 uV from an earlier run. Other corners:
+       to be filled from the whole run.
+   * - R15 Power-down leaves bias gates floating
+     - In power-down, the gates inside the OTA, boosters and comparator
+       drifted off and the current decayed as about 1/t. At fast_hot it was
+       99 nA in the 5 to 8 us window and 3.6 nA after 10 ms. The figure
+       depended on how long PD lasted.
+     - medium
+     - PD pulls every bias gate to its off rail in ota, boost_n, boost_p and
+       cmp, and in the bias block. This landing adds pulls on the boosters'
+       load-mirror gates (XMQM in cells/boost_n.spice and
+       cells/boost_p.spice, and in layout/ota.tcl).
+     - column_pd prints ipd_na (5 to 8 us) and ipd_late_na (20 to 23 us):
+       row ipd_drift (at most 20 %). column_wake powers down for 24.5 us
+       first: row wake.
+     - Not run with the load-mirror pulls, and the design notes hold no
+       figure for R15. Before the pulls, the pending list records ipd_drift
+       unmet at four corners (48 to 71 % of 0.1 to 0.4 nA; 5.9 % at
+       fast_hot), without naming its run.
+   * - R16 DEC leaves its 1.2 V rails
+     - An hv inverter on VDDL, driven with a 3.3 V gate swing, made DEC
+       undershoot to -0.44 V and overshoot to 1.60 V. A 1.2 V standard-cell
+       input would see a forward-biased junction and 0.4 V of overstress.
+     - high
+     - The step-down stage QL carries 80 fF, and a minimum pin driver swings
+       only to VDDL (cells/cmp.spice). DEC is loaded by the first flop's D
+       input in the benches.
+     - column_job dec_exc_v, five corners: row dec_rails (at most 0.1 V).
+     - DEC within 27 mV of its rails at five corners (column_job runs on
+       the schematic or first extraction; design notes,
+       section Met in the second issue's work). Row dec_rails: to be filled
+       from the whole run.
+   * - R17 CL interlock is a race of a fraction of a nanosecond
+     - CL's gate started to rise while SH's was still 13 to 44 mV above
+       ground: only 0.14 to 0.22 ns of margin. CL closing early pulls OUT_A
+       by 0.36 to 1.0 V.
+     - high
+     - The interlock waits for an RC delay after SH's gates are off
+       (40.8 kohm rppd and 200 fF; 8.2 ns at typical by design) before CL
+       closes (cells/cds.spice).
+     - column_job cl_break_ns, five corners: row cl_break (at least 2 ns).
+       hold_skew is kept.
+     - No run recorded: the design notes hold no cl_break figure. To be
+       filled from the whole run.
+   * - R18 OTA loop bench ran every corner at the typical bias
+     - ota_loop fed each copy an ideal 2 uA. low_bias (about 1.5 uA from the
+       bias cell) and high_vdsat were therefore judged at typical bias, and
+       the crossovers at real bias are about 24 % lower.
+     - medium
+     - ota_loop starts the bias cell and takes its three sink currents,
+       through diodes of the consumers' sizes, for every copy at each corner.
+     - ota_loop at five corners: rows ota_pm, pm_g8, pm_boost_n, pm_boost_p
+       and ota_gain, at low_bias and high_vdsat among them.
+     - low_bias: ota_pm 74.3 deg, pm_g8 91.5 deg, boosters 76.4 and
+       79.6 deg, 114.9 dB (one-bench run of ota_loop in the helper's OTA
+       configuration, schematic). high_vdsat and the drawn OTA: to be filled
+       from the whole run.
+   * - R19 Wrong OTA state recorded as unshown
+     - The design notes said recovery from a wrong state was not shown. The
+       state seen was in fact the bias cell's zero-current point, and forced
+       wrong states left within 0.24 to 0.57 us (runs of the review of the first
+       landing).
+     - low
+     - benches/ota_wrong.spice forces boost_n's output, boost_p's output and
+       OUT_A to the rails, then releases each into a reset. The design notes
+       now say so.
+     - ota_wrong, five corners: row ota_recover (at most 1.5 us, P1's 30
+       counts).
+     - 0.72 to 1.17 us, worst low_bias, each from OUT_A at VDDA (one-bench
+       runs of ota_wrong on the schematic; design notes, section OTA and
+       boosters).
+   * - R20 Crossings of the specification's ranges not run
+     - No block was simulated slow and cold at high supply, fast and hot at
+       low supply, or with passives against transistors.
+     - medium
+     - `make crossings` runs each block's shortest bench (bias_start,
+       ls_delay, cmp_az, cmp_threshold, sh_hold, cds_settle, ota_wrong and
+       ota_loop) at four crossings, outside CI.
+     - The crossings configuration (tests/cases/crossings.toml); its rows
+       are collected in build/crossings/summary.txt.
+     - Not run: the design notes hold no crossings results. The run is
+       pending for this landing.
+   * - R21 Drawing a cell kills the circuit faults in its schematic
+     - Once caparray was drawn, cap_c7_on_cf patched a file no bench
+       simulates. g8_block stayed 8.10 and the fault was not caught.
+     - medium
+     - Circuit faults go into files simulated as written. cap_pins_swapped
+       swaps Cf and C7 in cells/cds.spice (gain 8 falls to about 1.14,
+       worked through). The layout fault caparray_slip patches
+       layout/caparray.tcl and rebuilds the GDS.
+     - Faults check: cap_pins_swapped caught by spec:g8_block
+       (signoff/sakavel.toml). caparray_slip caught by lvs
+       (signoff/caparray.toml).
+     - No faults figure in the design notes. The pending list records
+       caparray's own configuration as passing, faults check included,
+       without naming the run. cap_pins_swapped: to be filled from the
+       whole run.
+   * - R22 model_g8 double counts the offset or cannot fail
+     - Taking G = 8.10 from cds_settle and adding the zero-input offset again
+       counts the offset twice: 5 to 6.5 mV of error at 50 mV against 2 mV.
+       Fitting on the reference's own runs leaves at most 0.1 mV, so the row
+       cannot fail (worked through).
+     - medium
+     - Open: the model is not built yet. It comes with the issue of the
+       real-number model and the sequencer bench. Plan: parameters fitted
+       from block runs at other inputs, a short whole-column transient as the
+       reference, and rows on the fitted parameters with a fault aimed at
+       one.
+     - model_g8 and the rows on the fitted parameters at five corners, with
+       the model fault caught.
+     - Not built. Pending keys model and sakavel:spec:model_g8.
+   * - R23 FPN figure has no columns in CI and is near zero by construction
+     - Benches share no results, and 100 columns take about 43 minutes per
+       corner. With exact calibration the residue is about 0.2 uV, while a
+       bank sees the calibration's own noise (about 105 uV per frame) and
+       e VCM (147 uV) (worked through).
+     - low
+     - Open, for the same reason as R22. Plan: model_fpn simulates about 16
+       seeded columns per corner and calibrates EG and EO from a stated
+       number of noisy frames at two inputs, with Y taken from VCM.
+     - The fpn row (stretch), printed with its frame count.
+     - Not built. Pending keys fpn and model.
+   * - R24 Sequencer drops a second request during wake-up
+     - A ROW_START as PD falls, then a second at wake-up count 20, gives two
+       requests, one row and no MISS. PD rising with a pending request and a
+       new one gives one MISS for two. The sequencer as it stands still
+       merges them (read from rtl/seq.sv).
+     - high
+     - Open: not fixed in the sequencer yet. It comes with the issue of the
+       real-number model and the sequencer bench. Plan: MISS the extra
+       request in wake-up, and a second MISS on PD rising with two.
+     - seq_bench: these cases, plus a scoreboard requests = rows + MISS
+       pulses over a seeded random request stream.
+     - Not built. Pending key sakavel:spec:seq_bench.
+   * - Second review, case 1: CL closed on the edge that opened SH
+     - CL closed on SHB, which may lead SH's fall by up to 5 ns. The hold cap
+       then shared charge with CL: a 50 mV gain-8 row lost 150 mV (cds_hold
+       on a copy with CL on SHB, typical).
+     - high
+     - A local 3.3 V interlock in cells/cds.spice closes CL only once both
+       S/H gates are off. R17 has since added a delay.
+     - cds_hold with a 5 ns skew: row hold_skew (at most 1 mV).
+       column_job with the real shifters: row job_hold (at most 3 mV).
+     - hold_skew met: 0.32 to 0.74 mV over five corners (third whole run).
+       job_hold met in that run, as it is not on the pending list; its
+       figure is not quoted.
+   * - Second review, case 3: no stability check of the booster and
+       auto-zero loops
+     - The plan broke only the main OTA loop for AC. A booster with little
+       margin inside a well-behaved main loop would have passed every row.
+     - medium
+     - ota_loop prints each booster's own loop margin at OUT 0.8 V and 2.1 V.
+       cmp_az prints the preamp's margin in auto-zero.
+     - Rows pm_boost_n and pm_boost_p (ota_loop) and pm_az (cmp_az), at least
+       60 deg at five corners.
+     - Met: 75.0 deg (NMOS input), 77.6 deg (PMOS input), auto-zero
+       92.7 deg (third whole run). With the bias cell's currents at
+       low_bias: 76.4 and 79.6 deg (see R18).

@@ -144,6 +144,7 @@ set rows {
         {XBN_MN3   n 2   2    1 bn_n1 bn_n1 VSS VSS}
         {XBN_MN4   n 2   2    1 GP bn_n1 VSS VSS}
         {XBN_MQT   n 0.5 0.45 1 bn_vnt PD VSS VSS}
+        {XBN_MQM   n 0.5 0.45 1 bn_n1 PD VSS VSS}
         {XCCN      c 10 10 GP VDDA}
     }
     {
@@ -217,6 +218,7 @@ set rows {
         {XBP_MP3   p 2   2    1 bp_n1 bp_n1 VDDA VDDA}
         {XBP_MP4   p 2   2    1 GB bp_n1 VDDA VDDA}
         {XBP_MQI   p 0.5 0.45 1 IB_BP PDB VDDA VDDA}
+        {XBP_MQM   p 0.5 0.45 1 bp_n1 PDB VDDA VDDA}
     }
     {
         {XBP_MNLC  n 4   1    1 bp_vnc bp_vnc bp_vns VSS}

@@ -56,6 +56,16 @@ params = {vddl = 1.32}
 cells = ["ota", "boost_n", "boost_p", "caparray", "cmp", "sh", "bias", "ls"]
 schematic = "cells/{cell}.spice"
 
+# the drawn core: each bench that includes it simulates its extraction
+[[cell]]
+name = "caparray"
+layout = "build/gds/caparray.gds"
+
+[[cell]]
+name = "ota"
+layout = "build/gds/ota.gds"
+schematic = ["cells/ota.spice", "cells/boost_n.spice", "cells/boost_p.spice"]
+
 [spice]
 options = "method=gear"
 

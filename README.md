@@ -120,6 +120,6 @@ Run the tests (every configuration in `signoff/`, then the pending list):
   part not yet built, with its reason.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy.
 - `docs/design-notes.md`: each design failure met, with cause and fix, and
-  each attempt at a missed limit. `docs/review.md`: the review findings R1 to
-  R13 and the runs that show them. `doc/design_review.rst`: the second
-  review's cases that held.
+  each attempt at a missed limit. `doc/design_review.rst`: the review table,
+  the findings R1 to R24 and the second review's cases that held, each with
+  the run that shows it.

@@ -255,6 +255,53 @@ from OUT_A at VDDA, which must slew 2.4 V on CL (booster outputs 0.13 to
 sinks, so the positive slew is about 2 Isink - Itail = 7 uA, 6.4 V/us into
 1.1 pF; it still meets the 5 V/us settling budget.
 
+**Power-down current drifts between its windows** (review finding R15, row
+ipd_drift, at most 20 %; column_pd, one-bench runs
+`signoff sim signoff/sakavel.toml column_pd --corner C` with the drawn core).
+With every bias gate pulled, the boosters' load-mirror gates N1 still
+floated. Attempt 1: N1 pulled (boost_n to VSS on PD, boost_p to VDDA on
+PDB, both in layout/ota.tcl). The early current fell to 0.06 to 3.1 nA, but
+the drift stayed: 39.0 % typical, 71.2 slow_cold, 4.2 fast_hot, 41.6
+low_bias, 40.7 high_vdsat. A transient that saved every node showed the
+nodes still moving between the windows. They are signal nodes that float
+between off devices: the OTA's folding node A (+71 mV), its tail TL
+(-28 mV, the input pair's n-well), boost_n's tail, the comparator's tail T
+(+31 mV) and the bias cell's start-up node NS. Attempt 2: the OTA's tail
+pulled to VDDA. Typical got worse, 53.9 % (0.085 nA to 0.039 nA; slow_cold
+69.9 %), so it was reverted. Attempt 3: the comparator's tail T pulled
+to VDDA (XMQT in cells/cmp.spice), kept: typical 24.9 % (0.059 to 0.044
+nA), slow_cold 71.7 % (0.038 nA early). The drift is tens of picoamperes against an early current
+of 0.06 to 0.09 nA, 2000 times under the 200 nA limit of i_pd. A
+relative-drift row at that level measures how fast the floating nodes leak
+to balance, not a mirror that stays on. The row stays unmet on
+signoff/pending with its best figure.
+
+**The OTA loop bench had no operating point with the extracted OTA** at
+low_bias and at the crossings ss_cold_hi and ss_rc_fast. Gmin and source
+stepping failed, and the transient fallback left the 2.1 V amplify copy at
+1.81 V, with SUM not yet at its DC level through the 1 Gohm path. Neither
+itl1 = 1000 with 100 gmin and source steps, nor gmin = 1e-10, nor a longer
+transient fallback (optran) changed it. Fix: `.option rshunt=1e12` in the
+deck, 1 Tohm from every node to ground, 1000 times the DC path and far
+above every output resistance. At low_bias, on a copy of the deck:
+a1h at 2.119 V, ota_pm 69.1 deg, pm_g8 90.6, gain 112.8 dB.
+
+## Crossings (review finding R20)
+
+`make crossings` ran each block's shortest bench once at the four
+crossings of tests/cases/crossings.toml, with the drawn core extracted:
+ss_cold_hi (ss, 3.6 V, -20 C), ff_hot_lo (ff, 3.0 V, 85 C), ss_rc_fast (ss
+MOS, fast R and C), ff_rc_slow. The run was made on 2026-12-22, before the
+rshunt fix of ota_loop. 43 rows were met; build/crossings/summary.txt lists
+them. These were not:
+- ota_loop at ss_cold_hi and ss_rc_fast: no operating point, the failure
+  described above. The rshunt fix is not yet rerun at the crossings, so this
+  is listed, not shown mended.
+- ota_recover at ss_cold_hi: 1.60 us against 1.5 us. This is the slowest
+  release, OUT_A from VDDA slewing onto CL at the slow, cold, high-supply
+  crossing. It is listed on signoff/pending (crossings:spec:ota_recover)
+  and not mended.
+
 ## Whole macro
 
 **Power-down current over the plan's budget.** column_pd at fast_hot read

@@ -14,11 +14,12 @@ How to read the results:
 - *Third whole run* means `signoff run signoff/sakavel.toml` of 2026-12-22,
   the run that the README quotes in its section Results, on the schematic.
   That run came before the fixes for R14 to R21 and before any cell was
-  drawn. The next whole run replaces its figures.
+  drawn.
 - A *one-bench run* is `signoff sim CONFIG BENCH --corner C`, and the cell
   names its configuration and corner.
-- The results for R15 to R21 are the figures recorded so far. They will be
-  updated from the next whole run. Where no run is recorded, the cell says
+- *CI run of 77594bd* means `.ci/run` on a clean clone of that commit
+  (`make test`, five corners, OTA and array extracted). R14 to R21 quote it
+  where it measured the row. Where no run is recorded, the cell says
   so.
 - You can run the whole table yourself with `make test`. Each run writes every
   row's figure to build/signoff/sakavel/spec/table.md.
@@ -190,8 +191,9 @@ sample (design notes, section Blocks built by helpers).
        opening: row noise_weights (at most 0.05). cds_noise: row noise_g8.
      - fast_hot with the drawn array: 105.7 uV, w_err 0.0026 (one-bench runs
        of cds_noise and cds_weights, signoff/sakavel.toml). The design notes,
-       section CDS stage, give 105.4 uV from an earlier run. Other corners:
-       to be filled from the whole run.
+       section CDS stage, give 105.4 uV from an earlier run. CI run of 77594bd
+       (five corners, extracted core): noise 102.7 uV at worst, w_err
+       0.0028 at worst.
    * - R15 Power-down leaves bias gates floating
      - In power-down, the gates inside the OTA, boosters and comparator
        drifted off and the current decayed as about 1/t. At fast_hot it was
@@ -205,10 +207,9 @@ sample (design notes, section Blocks built by helpers).
      - column_pd prints ipd_na (5 to 8 us) and ipd_late_na (20 to 23 us):
        row ipd_drift (at most 20 %). column_wake powers down for 24.5 us
        first: row wake.
-     - Not run with the load-mirror pulls, and the design notes hold no
-       figure for R15. Before the pulls, the pending list records ipd_drift
-       unmet at four corners (48 to 71 % of 0.1 to 0.4 nA; 5.9 % at
-       fast_hot), without naming its run.
+     - Unmet after three recorded attempts (design notes): 71.7 % at
+       slow_cold of a 0.04 nA early current. CI run of 77594bd. It is on
+       the pending list.
    * - R16 DEC leaves its 1.2 V rails
      - An hv inverter on VDDL, driven with a 3.3 V gate swing, made DEC
        undershoot to -0.44 V and overshoot to 1.60 V. A 1.2 V standard-cell
@@ -220,8 +221,8 @@ sample (design notes, section Blocks built by helpers).
      - column_job dec_exc_v, five corners: row dec_rails (at most 0.1 V).
      - DEC within 27 mV of its rails at five corners (column_job runs on
        the schematic or first extraction; design notes,
-       section Met in the second issue's work). Row dec_rails: to be filled
-       from the whole run.
+       section Met in the second issue's work). Row dec_rails: 27 mV at
+       worst (CI run of 77594bd, extracted core).
    * - R17 CL interlock is a race of a fraction of a nanosecond
      - CL's gate started to rise while SH's was still 13 to 44 mV above
        ground: only 0.14 to 0.22 ns of margin. CL closing early pulls OUT_A
@@ -232,8 +233,7 @@ sample (design notes, section Blocks built by helpers).
        closes (cells/cds.spice).
      - column_job cl_break_ns, five corners: row cl_break (at least 2 ns).
        hold_skew is kept.
-     - No run recorded: the design notes hold no cl_break figure. To be
-       filled from the whole run.
+     - Met: 5.2 ns at worst, fast_hot (CI run of 77594bd).
    * - R18 OTA loop bench ran every corner at the typical bias
      - ota_loop fed each copy an ideal 2 uA. low_bias (about 1.5 uA from the
        bias cell) and high_vdsat were therefore judged at typical bias, and
@@ -245,8 +245,8 @@ sample (design notes, section Blocks built by helpers).
        and ota_gain, at low_bias and high_vdsat among them.
      - low_bias: ota_pm 74.3 deg, pm_g8 91.5 deg, boosters 76.4 and
        79.6 deg, 114.9 dB (one-bench run of ota_loop in the helper's OTA
-       configuration, schematic). high_vdsat and the drawn OTA: to be filled
-       from the whole run.
+       configuration, schematic). With the drawn OTA (CI run of 77594bd):
+       ota_pm 67.3 deg at worst (high_vdsat), gain 114.8 dB (low_bias).
    * - R19 Wrong OTA state recorded as unshown
      - The design notes said recovery from a wrong state was not shown. The
        state seen was in fact the bias cell's zero-current point, and forced
@@ -270,8 +270,10 @@ sample (design notes, section Blocks built by helpers).
        ota_loop) at four crossings, outside CI.
      - The crossings configuration (tests/cases/crossings.toml); its rows
        are collected in build/crossings/summary.txt.
-     - Not run: the design notes hold no crossings results. The run is
-       pending for this landing.
+     - Run on 2026-12-22 with the drawn core. 43 rows were met. ota_loop
+       found no operating point at two crossings; the rshunt fix mended it,
+       and a rerun met both. ota_recover gave 1.60 us at ss_cold_hi, which
+       is listed on the pending list (design notes, section Crossings).
    * - R21 Drawing a cell kills the circuit faults in its schematic
      - Once caparray was drawn, cap_c7_on_cf patched a file no bench
        simulates. g8_block stayed 8.10 and the fault was not caught.
@@ -285,8 +287,8 @@ sample (design notes, section Blocks built by helpers).
        (signoff/caparray.toml).
      - No faults figure in the design notes. The pending list records
        caparray's own configuration as passing, faults check included,
-       without naming the run. cap_pins_swapped: to be filled from the
-       whole run.
+       without naming the run. CI run of 77594bd: faults 2 of 2 caught in
+       signoff/sakavel.toml, and 1 of 1 in signoff/caparray.toml.
    * - R22 model_g8 double counts the offset or cannot fail
      - Taking G = 8.10 from cds_settle and adding the zero-input offset again
        counts the offset twice: 5 to 6.5 mV of error at 50 mV against 2 mV.

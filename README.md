@@ -37,62 +37,81 @@ macro's analog side). The sequencer is `rtl/seq.sv`, co-simulated inside
 ngspice through d_cosim (`rtl/seq_cosim.sv`). Benches are plain ngspice
 decks in `benches/`; `benches/pixel.spice` is the bench pixel.
 
+## Layout
+
+You get the core drawn: the OTA with both boosters and the capacitor array.
+Each is a short Magic Tcl script (`layout/ota.tcl`, `layout/caparray.tcl`)
+that places the kit's device generators and wires them with the matching the
+block needs. `make build` writes build/gds/ota.gds and caparray.gds; nothing
+under build/ is committed. Each cell passes its own configuration
+(`signoff/ota.toml`, `signoff/caparray.toml`: KLayout DRC, LVS and one row
+on the block alone), and `signoff/sakavel.toml` simulates both extractions
+in every bench that includes them. The pictures are made by
+`$PYTHON_EXE doc/plot_layout.py ota caparray` from the built GDS.
+
+| OTA with both boosters, 243.9 x 157.2 um | Capacitor array, 72.1 x 72.6 um |
+|---|---|
+| ![OTA layout](doc/ota.png) | ![Capacitor array layout](doc/caparray.png) |
+
 ## Results
 
-Figures from the run `signoff run signoff/sakavel.toml` (as `make test`
-runs it), 2026-12-22, on the schematic (no block is drawn yet), over the five
-locked corners (typical; slow_cold ss 3.0 V -20 C; fast_hot ff 3.6 V 85 C;
-low_bias ff 3.0 V -20 C R high; high_vdsat ss 3.0 V 85 C R low). Its verdict:
-SIGNOFF OPEN, every failing item on `signoff/pending` (parts not built yet).
-`.ci/run` on a clean clone of the same sources printed the same table
-(fixed seeds), in 19 minutes on 8 cores.
-"Worst" is the worst over the corners (and samples), at the corner named.
+These figures come from `.ci/run` on a clean clone of commit 77594bd,
+2026-12-22, which ran `make test` in 30 minutes on 8 cores. The OTA and the
+capacitor array are simulated from their extracted layouts. Every other
+block is simulated from its schematic. The run covers the five locked
+corners (typical; slow_cold ss 3.0 V -20 C; fast_hot ff 3.6 V 85 C;
+low_bias ff 3.0 V -20 C R high; high_vdsat ss 3.0 V 85 C R low). The
+verdicts were:
+- `signoff/sakavel.toml`: SIGNOFF OPEN. Every failing item is on
+  `signoff/pending`, and the circuit faults were both caught.
+- `signoff/ls.toml`, `signoff/ota.toml`, `signoff/caparray.toml`: SIGNOFF
+  PASS. The caparray run caught its layout fault.
 
-| Row (specification) | Limit | Worst | Where |
-|---|---|---|---|
-| Gain-decision threshold, mean +/- 3 sigma | 80 to 120 mV | 97.2 to 103.7 mV | fast_hot, 30 samples |
-| Gain-8 settling, 0.8 mV of a 0.8 V step, hold cap from either end | <= 2 us | 0.584 us | slow_cold |
-| Output offset at gain 8, sigma | <= 4 mV | 1.56 mV | typical, 30 samples |
-| Input-referred noise at gain 8, 85 C (an estimate: .noise plus sampled kT/C) | <= 150 uV | 145.1 uV | fast_hot (127.4 to 145.1) |
-| Wake-up, PD release to a settled first sample | <= 10 us | 8.05 us | every corner |
-| Active current, VDDA | <= 80 uA | 51.7 uA | typical |
-| Power-down current, VDDA | <= 200 nA | 102.6 nA | fast_hot |
-| OTA phase margin, least of reset, hold, amplify | >= 60 deg | 71.8 deg | low_bias |
-| Bias start-up | <= 10 us | 0.45 us | low_bias |
-| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.006 to 8.013 | |
-| Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 0.9996 to 1.0012 | |
-| Whole column: gain-bit errors over the eight rows | 0 | 0 | every corner |
-| Sequencer reset test (Icarus) | 0 unknown outputs | 0 | |
-| Gain-8 INL (stretch) | <= 0.5 mV | 0.105 mV | low_bias |
-| Model against transistors, sequencer bench, flow, FPN | | not built yet | see signoff/pending |
+"Worst" is the worst over the corners and samples, at the corner named.
 
-The project's own rows in the same run, among them: gain-8 loop PM 91.3 deg,
-booster loop PMs 75.0 deg (NMOS input) and 77.6 deg (PMOS input) at the
-worse end of the output range, OTA DC gain 117.4 dB, comparator auto-zero PM
-92.7 deg and decision 1.7 ns after LAT, S/H pedestal 0.144 mV and droop
-0.091 mV, the held sample against OUT_A with a 5 ns S/H skew 0.74 mV, and the
-whole column's worst row error 1.34 mV input-referred (all worst over the
-five corners). `signoff run signoff/ls.toml` (same day): the level shifter at
-{sf, 3.6 V, VDDL 1.08 V, -20 C} and {fs, 3.0 V, VDDL 1.32 V, 85 C}, delay
-1.62 ns (limit 15), skew 0.43 ns (limit 5), SIGNOFF PASS. A run leaves every
-row's table in build/signoff/sakavel/spec/table.md.
+| Row (specification) | Limit | Worst | Where | Simulated |
+|---|---|---|---|---|
+| Gain-decision threshold, mean +/- 3 sigma | 80 to 120 mV | 97.1 to 103.9 mV | fast_hot, 30 samples | schematic |
+| Gain-8 settling, 0.8 mV of a 0.8 V step | <= 2 us | 0.659 us | slow_cold | extracted core |
+| Output offset at gain 8, sigma | <= 4 mV | 1.39 mV | typical, 30 samples | extracted core |
+| Input-referred noise at gain 8, 85 C (an estimate from .noise, each sampling event with its own weight) | <= 150 uV | 102.7 uV | fast_hot | extracted core |
+| Wake-up, PD release to a settled first sample | <= 10 us | 8.05 us | typical | extracted core |
+| Active current, VDDA | <= 80 uA | 51.9 uA | typical | extracted core |
+| Power-down current, VDDA | <= 200 nA | 3.03 nA | fast_hot | extracted core |
+| OTA phase margin, least of reset, hold, amplify | >= 60 deg | 67.3 deg | high_vdsat | extracted OTA |
+| Bias start-up | <= 10 us | 0.45 us | low_bias | schematic |
+| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.015 | low_bias | extracted core |
+| Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 1.0009 | fast_hot | extracted core |
+| Whole column: gain-bit errors over the eight rows | 0 | 0 | every corner | extracted core |
+| Sequencer reset test (Icarus) | 0 unknown outputs | 0 | | RTL |
+| Gain-8 INL (stretch) | <= 0.5 mV | 0.079 mV | low_bias | extracted core |
+| Model against transistors, sequencer bench, flow, FPN | | not built yet | see signoff/pending | |
 
-The main job at typical (`make sim`, column_job), eight rows in one
-transient:
+The same run also judged the project's own rows. These are the worst over
+the five corners:
 
-| Drop (mV, at the column) | 1258 | 0 | 94.8 | 109.8 | 980 | 20.0 | 49.9 | 497 |
-|---|---|---|---|---|---|---|---|---|
-| Gain chosen | 1 | 8 | 8 | 1 | 1 | 8 | 8 | 1 |
-| Held OUT (V) | 2.158 | 0.911 | 1.671 | 1.010 | 1.881 | 1.071 | 1.311 | 1.398 |
-| Error, input-referred (mV) | 0.50 | 0 (reference) | 0.15 | 0.58 | 0.91 | 0.01 | 0.04 | 0.61 |
+| Row | Limit | Worst |
+|---|---|---|
+| Gain-8 loop phase margin | >= 60 deg | 90.6 deg |
+| Booster loop phase margins | >= 60 deg | 74.6 deg (NMOS input), 77.1 deg (PMOS input) |
+| OTA DC gain | >= 90 dB | 114.8 dB |
+| Recovery from a forced wrong state | <= 1.5 us | 1.34 us |
+| Largest noise-weight error | <= 0.05 | 0.0028 |
+| Gain-8 ratio error of the extracted array | within 0.3 % | +0.057 % |
+| DEC excursion beyond its rails | <= 0.1 V | 27 mV |
+| Break between SH off and CL on | >= 2 ns | 5.2 ns |
+| Held output against OUT_A | <= 3 mV | 0.87 mV |
+| Worst row error, input-referred | <= 5 mV | 0.84 mV |
+| Power-down current drift | <= 20 % | 71.7 % (slow_cold), **unmet** |
 
-(from the same whole run's column_job at typical; the 1.3 V over-range row is
-left out of the row job_err).
+The power-down drift row is unmet after three recorded attempts (see the
+design notes). It is on `signoff/pending`. A run leaves every row's table
+in build/signoff/sakavel/spec/table.md.
 
 ## Use
 
 Tools: ngspice 45 (with d_cosim and Icarus's libvvp), Icarus Verilog,
-Verilator, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Verilator, Magic, KLayout, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
 **signoff**, the project's sign-off tool, which this project needs and does
 not contain. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means every failing item is on the list `signoff/pending`.
@@ -116,10 +135,13 @@ Run the tests (every configuration in `signoff/`, then the pending list):
   the locked file (never edited here). `signoff/sakavel.toml` includes it and
   lists the leaf cells, benches, the project's own rows and the planted
   faults. `signoff/ls.toml`: the level shifter at the two skewed corners of
-  review finding R8. `signoff/pending`: every figure not yet met and every
+  review finding R8. `signoff/ota.toml` and `signoff/caparray.toml`: the
+  drawn cells alone. `signoff/pending`: every figure not yet met and every
   part not yet built, with its reason.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy.
-- `docs/design-notes.md`: each design failure met, with cause and fix, and
+- `tests/cases/crossings.toml`: the crossings of the specification's ranges
+  (`make crossings`, outside CI); the results are in the design notes.
+- `doc/design-notes.md`: each design failure met, with cause and fix, and
   each attempt at a missed limit. `doc/design_review.rst`: the review table,
   the findings R1 to R24 and the second review's cases that held, each with
   the run that shows it.

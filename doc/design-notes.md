@@ -151,6 +151,13 @@ typical (1.47 to 1.63 V over the corners). The plan's "about 1.6 V" and
 | 0.3u | 8u | 1f | 1.545 | 6.4 (chosen) |
 | 0.3u | 10u | 1f | 1.561 | 7.7 |
 
+Conversion at typical with drop = 50 mV: 0.1348 V per fC at COL (C_FD
+6.36 fF, follower and select gain 0.858; 0.851 to 0.864 over the corners),
+the factor the pixel turns its `drop` parameter into charge with. Over the five corners a 50 mV
+drop comes out within 1 %, 1.0 V as 0.970 to 0.987 V and 1.3 V as 1.244 to
+1.267 V (the follower's gain falls with its body effect); the benches use
+the column's real drop.
+
 **bias_start deck**: `.meas` results cannot be read in .control and `par()`
 over saved currents failed (all measures moved into .control); the start time
 taken as the sample after the last out-of-band one depended on the time step
@@ -164,6 +171,12 @@ up that way. A supply brought up with PD low and no reset is not covered.
 StrongARM outputs unequally, by state; at a 100 mV drop the preamp said gain 8
 by 2.2 mV and DEC still came out 0. Fix: an equal inverter on each latch
 output, then a NOR SR latch with the AZ clear; threshold 100.2 mV at typical.
+
+**cmp_az takes the auto-zero loop as a return ratio**: the loop cannot be cut
+outside the cell, so the bench takes the input pair's gm as the controlled
+source. Checked once against a scratch copy of the cell with the gates cut
+from X and X' and a series voltage injected there: 94.7 deg, 28.7 MHz,
+T(0) 16.56, against 93.0 deg, 27.8 MHz, 16.56 from the bench (typical).
 
 **cmp_threshold bisection**: values set with `let` after `tran` went into
 that step's plot, which `destroy all` removed (carried in `set` variables);
@@ -295,8 +308,10 @@ MOS, fast R and C), ff_rc_slow. The run was made on 2026-12-22, before the
 rshunt fix of ota_loop. 43 rows were met; build/crossings/summary.txt lists
 them. These were not:
 - ota_loop at ss_cold_hi and ss_rc_fast: no operating point, the failure
-  described above. The rshunt fix is not yet rerun at the crossings, so this
-  is listed, not shown mended.
+  described above. It was mended by the rshunt fix. Rerun with
+  `signoff sim tests/cases/crossings.toml ota_loop --corner C --samples 0`:
+  ss_cold_hi gives ota_pm 68.8 deg and gain 114.1 dB, and ss_rc_fast gives
+  66.3 deg and 119.9 dB.
 - ota_recover at ss_cold_hi: 1.60 us against 1.5 us. This is the slowest
   release, OUT_A from VDDA slewing onto CL at the slow, cold, high-supply
   crossing. It is listed on signoff/pending (crossings:spec:ota_recover)

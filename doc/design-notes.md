@@ -283,7 +283,8 @@ between off devices: the OTA's folding node A (+71 mV), its tail TL
 pulled to VDDA. Typical got worse, 53.9 % (0.085 nA to 0.039 nA; slow_cold
 69.9 %), so it was reverted. Attempt 3: the comparator's tail T pulled
 to VDDA (XMQT in cells/cmp.spice), kept: typical 24.9 % (0.059 to 0.044
-nA), slow_cold 71.7 % (0.038 nA early). The drift is tens of picoamperes against an early current
+nA), slow_cold 71.7 % (0.038 nA early). The CI run of 77594bd gave 24.9 %
+typical, 71.7 slow_cold, 3.5 fast_hot, 32.1 low_bias and 36.8 high_vdsat. The drift is tens of picoamperes against an early current
 of 0.06 to 0.09 nA, 2000 times under the 200 nA limit of i_pd. A
 relative-drift row at that level measures how fast the floating nodes leak
 to balance, not a mirror that stays on. The row stays unmet on

@@ -1,11 +1,4 @@
-# Sakavel: build, simulate and test.
-#   make build      the sequencer for co-simulation and the drawn core (build/gds)
-#   make sim        the main job: the whole column at typical (column_job)
-#   make sim BENCH=cds_settle CORNER=slow_cold   one bench at one corner
-#   make test       sign-off: every configuration in signoff/, then the pending list
-#   make lint       the RTL through Verilator's lint
-#   make seq-reset  the sequencer's reset test in Icarus
-#   make crossings  each block's shortest bench at the crossings of the ranges (outside CI)
+# Sakavel build and tests
 SHELL := /bin/bash
 IVERILOG ?= iverilog
 BENCH ?= column_job
@@ -16,7 +9,7 @@ RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
-.PHONY: build sim test lint seq-reset crossings clean
+.PHONY: build sim test lint seq-reset seq-bench flow mc plots crossings clean
 
 build: build/rtl/seq_cosim.vvp $(LAYOUTS)
 
@@ -24,18 +17,18 @@ build/rtl/seq_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
-# each layout script writes build/gds/CELL.gds itself; a script that fails
-# or writes nothing fails the build
+# drawn core; an empty GDS fails
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
 
+# one bench at one corner
 sim: build
 	signoff sim signoff/sakavel.toml $(BENCH) --corner $(CORNER)
 
-# the sequencer's reset test in Icarus (signoff's seq_reset bench runs this)
+# reset test, Icarus
 seq-reset: build/rtl/seq_reset_tb.vvp
 	vvp -n $<
 
@@ -43,8 +36,55 @@ build/rtl/seq_reset_tb.vvp: rtl/seq.sv tests/rtl/seq_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ rtl/seq.sv tests/rtl/seq_reset_tb.sv
 
-# crossings (review finding R20): three runs at a time, one folder a run;
-# build/crossings/summary.txt holds every row, met or missed
+# self-checking bench, Icarus and Verilator; failures summed
+SEQ_BENCH := rtl/seq.sv model/column.sv tests/rtl/seq_bench.sv
+seq-bench: build/rtl/seq_bench.vvp build/verilator/seq_bench/Vseq_bench
+	@total=0; \
+	for sim in icarus verilator; do \
+	  case $$sim in \
+	    icarus) log=build/rtl/seq_bench.log; run="vvp -n build/rtl/seq_bench.vvp";; \
+	    *) log=build/verilator/seq_bench.log; run=build/verilator/seq_bench/Vseq_bench;; \
+	  esac; \
+	  $$run > $$log 2>&1 || { tail -20 $$log; echo "seq_bench: $$sim run failed"; exit 1; }; \
+	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  [ $$(echo $$n | wc -w) -eq 1 ] || { tail -20 $$log; echo "seq_bench: $$sim printed no count"; exit 1; }; \
+	  grep -vE '^failures = |^- |\$$finish' $$log | sed "s/^/$$sim: /"; \
+	  echo "$$sim: $$n failed checks"; \
+	  total=$$((total + n)); \
+	done; \
+	echo "failures = $$total"
+
+build/rtl/seq_bench.vvp: $(SEQ_BENCH)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(SEQ_BENCH)
+
+build/verilator/seq_bench/Vseq_bench: $(SEQ_BENCH)
+	@mkdir -p build/verilator
+	verilator --binary --timing -j 2 --top-module seq_bench --Mdir $(@D) -o Vseq_bench \
+	  $(SEQ_BENCH) > build/verilator/seq_bench.build.log 2>&1 || \
+	  { tail -30 build/verilator/seq_bench.build.log; exit 1; }
+
+# sequencer through the OpenROAD flow
+flow:
+	flow/run.sh
+
+# column Monte Carlo, 100 samples at typical
+mc: build
+	@mkdir -p build/mc
+	signoff sim tests/cases/mc.toml model_mc --corner typical --out build/mc/sim | tee build/mc/run.log
+
+# datasheet plots; matplotlib in a venv under build/
+SPEC ?= build/signoff/sakavel/spec
+MC ?= build/mc/mc.csv
+plots: build/venv/bin/python
+	build/venv/bin/python doc/plots.py $(SPEC) $(MC)
+	$(PYTHON_EXE) doc/plot_layout.py ota caparray
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+
+# crossings (R20), three runs at a time
 XCORNERS := ss_cold_hi ff_hot_lo ss_rc_fast ff_rc_slow
 XBENCHES := bias_start ls_delay cmp_az cmp_threshold sh_hold cds_settle ota_wrong ota_loop
 crossings: build
@@ -55,9 +95,12 @@ crossings: build
 	@cat build/crossings/*.log | grep -E '^row |rror' > build/crossings/summary.txt; cat build/crossings/summary.txt
 	@! grep -qE 'missed|rror' build/crossings/summary.txt
 
+# RTL and model lint
 lint:
 	verilator --lint-only -Wall --top-module seq_cosim $(RTL)
+	verilator --lint-only -Wall --timing model/column.sv
 
+# sign-off: every configuration, then the open items
 test: build lint
 	@status=0; \
 	for c in $(CONFIGS); do \

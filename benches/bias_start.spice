@@ -1,38 +1,18 @@
-* bias_start: bias start-up from the zero-current state, and its currents
-*
-* The bias starts in power-down (PD high from t = 0; every node at its power-down value) and
-* PD is released at t = 10 us. Each output pin sees the consumer's load: a diode-connected
-* sg13_hv_pmos to VDDA (W/L 1, about 1 V at 2 uA) and 1 pF for the gates of its mirrors
-* (the most the plan allows on a bias net). A 0 V source in series with each pin reads the
-* current the bias sinks; one in series with the IB_OTA diode reads what the consumer sees.
-*
-* Figures (all from the transient; nothing from an .op):
-*   ipd_na     bias current drawn from VDDA in power-down (its VDDA pin plus the four pins),
-*              averaged over 8 to 10 us, after the power-down state has settled
-*   start_us   time from PD release until the IB_OTA pin current last leaves the band
-*              final +/- 10 %, final being its average over the last 10 us of the run
-*              (the last crossing of each band edge, interpolated by meas)
-*   start_cons_us  the same for the current in the IB_OTA consumer diode (1 pF on its gate)
-*   ib_ota_ua ib_bn_ua ib_bp_ua ib_cmp_ua   settled pin currents (average, last 10 us)
-*   icore_ua   settled current from the bias's own VDDA pin (core and start-up)
-*   itot_ua    icore_ua plus the four legs
-* Not-started rule: the run lasts 1000 us after release. If the settled IB_OTA current is
-* below 0.5 uA (a quarter of the design value), the bias has not started within the whole
-* run, and start_us = 1000 (and start_cons_us = 1000) is printed: a measured "not started by
-* the end of a 1000 us run", which fails the 10 us limit. Every other figure is computed
-* only from its own measures: a measure that fails leaves its vector undefined, so the line
-* that uses it raises an ngspice error, which voids the run.
+* bias_start: start-up and currents
 
 .include cells/bias.spice
 
 VDD  vdda 0 {vdd}
+* PD released at 10 us
 VPD  pd  0 PWL(0 {vdd} 10u {vdd} 10.002u 0)
 VPDB pdb 0 PWL(0 0 10u 0 10.002u {vdd})
 
+* ammeter on the VDDA pin
 VSB  vdda vdda_b 0
 XB vdda_b 0 pd pdb ib_ota ib_bn ib_bp ib_cmp bias
 
-* consumers: PMOS diode to VDDA and 1 pF of mirror gates on each pin
+* consumers: PMOS diode and 1 pF of mirror gates a pin (the plan's most);
+* ammeters on the pins and in the IB_OTA diode
 VSO1 c1 ib_ota 0
 VSO2 c2 ib_bn  0
 VSO3 c3 ib_bp  0
@@ -53,21 +33,21 @@ CL4 c4 vdda 1p
 
 .control
 run
-* power-down current: VDDA pin and the four pins, 8 to 10 us (PD settled since t = 0)
+* power-down current, 8 to 10 us
 meas tran ipd_vdd avg i(VSB)  from=8u to=10u
 meas tran ipd_o1  avg i(VSO1) from=8u to=10u
 meas tran ipd_o2  avg i(VSO2) from=8u to=10u
 meas tran ipd_o3  avg i(VSO3) from=8u to=10u
 meas tran ipd_o4  avg i(VSO4) from=8u to=10u
-* settled currents: last 10 us of the run
+* settled currents, last 10 us
 meas tran iota_fin  avg i(VSO1) from=1000u to=1010u
 meas tran icons_fin avg i(VSC1) from=1000u to=1010u
 meas tran ibn_fin   avg i(VSO2) from=1000u to=1010u
 meas tran ibp_fin   avg i(VSO3) from=1000u to=1010u
 meas tran icmp_fin  avg i(VSO4) from=1000u to=1010u
 meas tran icore_fin avg i(VSB)  from=1000u to=1010u
-* start: the last crossing of final - 10 % (and of final + 10 %, if the current ever goes above
-* it), interpolated by meas, less the release time (10 us)
+* start: last exit from final +/- 10 %, from release;
+* under 0.5 uA it never started: print 1000 us
 let trel = 10e-6
 if iota_fin < 0.5e-6
   echo "start_us = 1000"
@@ -98,6 +78,7 @@ else
   echo "start_us = $&sa"
   echo "start_cons_us = $&sc"
 end
+* a failed meas leaves its vector undefined: the run stops
 let pdn = (ipd_vdd + ipd_o1 + ipd_o2 + ipd_o3 + ipd_o4)*1e9
 let a1 = iota_fin*1e6
 let a2 = ibn_fin*1e6

@@ -1,28 +1,14 @@
-* cap_ratio: gain ratios of the capacitor array from the charge it passes
-*
-* Two copies, SUM of each held at VCM by a source (a virtual ground). Each
-* driven plate rests at VCM and steps 0.8 V, one step at a time, 1 us apart;
-* the charge that a step puts through the SUM source is that plate's
-* capacitance to SUM, on the extracted array with all its wiring.
-*   X8, gain 8 as in the CDS stage: C7 floats (G1 open; 1 Tohm to VCM only
-*     for the operating point), so wiring from C7 to CIN or CF counts too.
-*     CIN steps at 0.1 us, CF at 1.1 us.
-*   X1, gain 1: C7 tied to CF. CIN steps at 0.1 us, CF with C7 at 1.1 us.
-* Each window's integral must succeed: a failed measure stops the run.
-* Figures:
-*   g8_ratio     Cin / Cf, charge against charge (X8)
-*   g8_err_pct   its error against 8
-*   g1_ratio     Cin / (Cf + C7) (X1)
-*   g1_err_pct   its error against 1
-*   cin_ff cf_ff   Cin and Cf seen from SUM at gain 8
-
+* cap_ratio: array gain ratios by charge
+* gain 8: SUM held at VCM, C7 floating; CIN steps at 0.1 us, CF at 1.1 us
 VCM  vcm 0 {0.9 + 0}
 VS8  s8 0 {0.9 + 0}
 VI8  i8 0 PWL(0 {0.9 + 0} 0.1u {0.9 + 0} 0.11u {1.7 + 0})
 VF8  f8 0 PWL(0 {0.9 + 0} 1.1u {0.9 + 0} 1.11u {1.7 + 0})
+* for the operating point only
 R78  c8 vcm 1T
 X8 s8 i8 f8 c8 0 caparray
 
+* gain 1: C7 tied to CF
 VS1  s1 0 {0.9 + 0}
 VI1  i1 0 PWL(0 {0.9 + 0} 0.1u {0.9 + 0} 0.11u {1.7 + 0})
 VF1  f1 0 PWL(0 {0.9 + 0} 1.1u {0.9 + 0} 1.11u {1.7 + 0})
@@ -33,6 +19,7 @@ X1 s1 i1 f1 f1 0 caparray
 .control
 set num_threads=1
 tran 1n 2u 0 1n
+* each step's charge through the SUM source; 1e30 marks a failed meas
 let qi8 = 1e30
 let qf8 = 1e30
 let qi1 = 1e30

@@ -1,29 +1,16 @@
-* cds_hold: the held sample keeps its settled value when SH opens and CL closes
-*
-* cds + sh + bias at gain 8 with a 50 mV column step (OUT_A near 1.3 V, CL
-* still near 0.9 V from the reset phase). At count 101 the S/H shifter's two
-* outputs are skewed by 5 ns, the plan's limit for a shifter (review of the
-* plan, second round, case 1): SHB rises 5 ns before SH falls. Were CL closed
-* by SHB alone, both gates would conduct for 5 ns and the 1 pF hold cap would
-* share charge with CL (150 mV lost with 1 pF of CL, measured on a copy of
-* cds.spice at typical; more with today's 2 pF); cds.spice closes CL only once SH
-* is fully open, so only the S/H pedestal remains.
-* Prints hold_mv = |v(OUT) at count 103 - v(OUT_A) at count 100.9|, and
-* g1_step_mv, OUT_A at count 60.9 less OUT_A at count 58.9: G1's release
-* charge at gain 8 (the column holds still over counts 42 to 61).
+* cds_hold: hold step at a 5 ns shifter skew
 .include cells/cds.spice
 
 .param tc=50n
-* Power-up lead-in: the supply ramps from 0 V over 0.5 us with every node at
-* 0 V (.tran uic), PD high for the first microsecond (arming the bias
-* start-up, as the sequencer's reset does), and the row's counts start at
-* tl = 3 us, when the bias and the OTA have settled. (From a solved operating
-* point the gain-boosted OTA can sit in a wrong state: see the design notes.)
+* power-up from 0 V by uic, not an .op, where the gain-boosted OTA can sit
+* in a wrong state (design notes); PD high to 1 us, counts from tl = 3 us
 .param tl=3u
+* SHB rises 5 ns before SH falls, the plan's limit for a shifter
 .param skew=5n
 
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
 VCM vcm 0 0.9
+* 50 mV column step at gain 8
 VCOL col 0 pwl(0 1.6 {tl+32*tc} 1.6 {tl+42*tc} 1.55)
 
 VP1  p1  0 pwl(0 {vdd} {tl+30*tc} {vdd} {tl+30*tc+2n} 0)
@@ -48,10 +35,12 @@ XSH vdda 0 out_a out sh shb sh
 .tran 1n {tl+103*tc} uic
 .control
 run
+* OUT at count 103 against OUT_A at count 100.9
 let vo = -1
 let va = -1
 meas tran vo find v(out) at=8.15u
 meas tran va find v(out_a) at=8.045u
+* G1's release: OUT_A at counts 58.9 and 60.9
 let g1a = -1
 let g1b = -1
 meas tran g1a find v(out_a) at=5.945u

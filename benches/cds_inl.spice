@@ -1,19 +1,9 @@
-* cds_inl: gain-8 integral nonlinearity of the CDS stage over 0 to 0.8 V of output
-*
-* cds + sh + bias, the plan's counts (50 ns) with ideal 3.3 V phases from {vdd}.
-* Nine column steps, 0 to 100 mV in 12.5 mV steps (0 to 0.8 V at the output),
-* one transient each, the hold cap starting at VCM as a dark row leaves it;
-* the held output at count 103 against the step. INL is
-* the largest departure from the least-squares line, at the output.
-* Prints inl_mv (stretch row) and the fitted gain g8_fit.
+* cds_inl: gain-8 INL
 .include cells/cds.spice
 
 .param tc=50n
-* Power-up lead-in: the supply ramps from 0 V over 0.5 us with every node at
-* 0 V (.tran uic), PD high for the first microsecond (arming the bias
-* start-up, as the sequencer's reset does), and the row's counts start at
-* tl = 3 us, when the bias and the OTA have settled. (From a solved operating
-* point the gain-boosted OTA can sit in a wrong state: see the design notes.)
+* power-up from 0 V by uic, not an .op, where the gain-boosted OTA can sit
+* in a wrong state (design notes); PD high to 1 us, counts from tl = 3 us
 .param tl=3u
 .param step=0
 
@@ -37,11 +27,13 @@ XMCMP ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=2u l=2u
 XCDS vdda 0 col vcm out_a p1 p1b p2 p2b g1 g1b sh shb ib_ota ib_bn ib_bp pd pdb cds
 XSH vdda 0 out_a out sh shb sh
 
+* hold cap at VCM, as a dark row leaves it
 .ic v(out)=0.9
 .options method=gear reltol=1e-4
 .save v(out)
 
 .control
+* nine column steps, 0 to 100 mV; OUT held at count 103
 let n = 9
 let x = vector(9) * 0.0125
 let y = vector(9) * 0
@@ -60,7 +52,7 @@ while k lt n
   let y[k] = vo
   let k = k + 1
 end
-* least-squares line y = a + b x
+* least-squares line y = a + b x; INL at the output
 * (ngspice has no sum(): mean times n)
 let sx = mean(x) * n
 let sy = mean(y) * n

@@ -1,26 +1,11 @@
-"""Noise estimate at gain 8 from the spectra of benches/cds_noise.spice.
-
-Each sampling event freezes the white variance of the loop state it ends,
-with its own weight (benches/cds_weights.spice measures the weights):
-
-  P1   e_p1 = W_P1 sqrt(var Q/Cin, reset)
-  P2   e_p2 = W_P2 sqrt(var v(CIN) - v(SUM), P1 open)
-  G1   e_g1 = W_G1 sqrt(var 7/8 (v(SUM) - v(C7B)), P1 and P2 open)
-  SH   e_sh = W_SH sqrt(var v(OUT), amplify) / (Cin / Cf)
-  1/f  e_1f = sqrt(integral of the amplify excess x 4 sin^2(pi f dt)) / (Cin / Cf)
-  total sqrt of the sum of squares
-
-The white level of a spectrum is its density at F_WHITE; below it, the part
-above that level is flicker, the rest white. Reads $SIGNOFF_DIR (or the
-folder given).
-"""
+"""cds_noise: gain-8 noise estimate from the .noise spectra."""
 import math
 import os
 import re
 import sys
 
-F_WHITE = 500e3  # Hz
-DT = 3.5e-6      # s, reset sample to signal sample (counts 30 to 101, less P2's wait)
+F_WHITE = 500e3  # Hz, white level; flicker is the excess below it
+DT = 3.5e-6      # s, reset to signal sample: counts 30 to 101, less P2's wait
 # event weights by unit count: Cf/(Cf + C7), C7/(Cf + C7), 1, 1
 W_P1 = 1.0 / 8.0
 W_P2 = 7.0 / 8.0
@@ -72,8 +57,7 @@ def main():
             raise SystemExit(f"Error: run.log has no {name}")
         gains[name] = float(found[-1])
     a_col, a_vcm = gains["acol"], gains["avcm"]
-    # the charge gain from the column is the array's ratio, 8; far from it the
-    # amplify phase's operating point is wrong and no term below means anything
+    # far from 8, the amplify-phase operating point is wrong
     if not 7.0 < a_col < 9.0:
         raise SystemExit(f"Error: gain from the column {a_col:.4f} at 1 kHz: the amplify-phase operating point is wrong")
     refer_rst = (a_vcm - 1.0) / a_col  # (Cin + Cp) / Cin, printed for the record
@@ -81,7 +65,9 @@ def main():
     var_p2, _ = split(spectrum(os.path.join(folder, "noise_p2.txt")))
     var_g1, _ = split(spectrum(os.path.join(folder, "noise_g1.txt")))
     var_sh, excess = split(spectrum(os.path.join(folder, "noise_amp.txt")))
+    # flicker: the amplify excess, CDS weighted
     var_1f = integrate(excess, lambda f, s: 4.0 * math.sin(math.pi * f * DT) ** 2)
+    # one term a sampling event, each with its own weight
     terms = {
         "p1": W_P1 * math.sqrt(var_p1),
         "p2": W_P2 * math.sqrt(var_p2),

@@ -1,34 +1,7 @@
-* cds_noise: input-referred random noise at gain 8 (an estimate)
-*
-* cds + bias at the row's 85 C. An estimate from .noise: each sampling event
-* freezes the white noise of the loop state it ends, counted once with its
-* own weight (review finding R14; benches/cds_weights.spice measures the
-* weights by transient); only flicker gets the CDS weighting 4 sin^2(pi f dt).
-*   P1 (count 30)   reset state: the SUM island's charge Q/Cin,
-*                   Q = Cin (v(SUM) - v(CIN)) + Cp v(SUM) + Cf (v(SUM) - v(OUT_A))
-*                       + C7 (v(SUM) - v(C7B)),
-*                   spread over Cf + C7 until G1 opens: weight Cf/(Cf + C7) = 1/8
-*   P2 (count 31)   P1 open, P2 and G1 closed: the charge of Cin's far
-*                   plate over Cin, v(CIN) - v(SUM) (its junctions, a few fF,
-*                   left out); C7 keeps 7/8 of what it moves: weight 7/8.
-*                   Not v(CIN) alone: above the loop's crossover SUM follows
-*                   CIN, and v(CIN) reads the switch's noise on about 0.2 pF
-*   G1 (count 59)   P1 and P2 open, G1 closed: C7's charge over Cin,
-*                   7/8 (v(SUM) - v(C7B)): weight 1
-*   SH (count 101)  amplify at gain 8: v(OUT) on the hold cap over the gain
-*   flicker         the amplify phase's excess over its white level, CDS
-*                   weighted, over the gain
-* Cp comes from the .ac gains (1 + (Cin + Cp)/Cf from VCM, Cin/Cf from the
-* column) at gain 8. The column is ideal: the pixel's noise is excluded, as
-* the specification says. benches/cds_noise.py integrates the spectra and
-* prints each term beside the total.
-* Floating nodes of a state (SUM, CIN, C7's and CL's far plates, the hold
-* cap) are tied for DC by 1e12 H bench inductors: each then sits where the
-* running column leaves it, whatever the junction leakage (a resistive tie let
-* a few pA at 85 C push OUT_A to 0.33 V at fast_hot). At the sweep's lowest
-* frequency, 100 Hz, each is 6e14 ohm against Cf's 1.6e10: open for the noise.
+* cds_noise: gain-8 noise, an estimate from .noise
 .include cells/cds.spice
 
+* 85 C row; ideal column, the pixel's noise excluded
 VDDA vdda 0 {vdd}
 VCM vcm 0 dc 0.9 ac 0
 VCOL col 0 dc 1.5 ac 1
@@ -50,12 +23,15 @@ XMCMP ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=2u l=2u
 XCDS vdda 0 col vcm out_a p1 p1b p2 p2b g1 g1b sh shb ib_ota ib_bn ib_bp pd pdb cds
 XSH vdda 0 out_a out sh shb sh
 
+* DC ties of floating nodes: 1e12 H, open for noise (6e14 ohm at 100 Hz);
+* a resistive tie let a few pA of leakage pull OUT_A to 0.33 V at fast_hot
 LDC1 xcds.sum xcds.out_a 1e12
 LDC2 xcds.c7b xcds.out_a 1e12
 LDC3 xcds.clt xcds.out_a 1e12
 LDC4 out xcds.out_a 1e12
 LDC5 xcds.cin col 1e12
 
+* each event's frozen quantity; cds_noise.py weights each (R14)
 * Q / Cin of the reset phase, for .noise only (EQ1's gain is set below):
 * ((Cin + Cp)/Cin + 1) v(SUM) - v(CIN) - v(OUT_A)/8 - 7 v(C7B)/8
 EQ1 q qm xcds.sum 0 2.0
@@ -71,14 +47,14 @@ EG1 xg 0 xcds.sum xcds.c7b 0.875
 op
 let vdd_v = v(vdda)
 set vddv = $&vdd_v
-* amplify at gain 8 first: the charge gains, then SH's event
+* amplify at gain 8: charge gains, then SH's event
 alter vp1 dc = 0
 alter vp1b dc = $vddv
 alter vg1 dc = 0
 alter vg1b dc = $vddv
 alter vsh dc = $vddv
 alter vshb dc = 0
-* the charge gains at 1 kHz: from the column (Cin/Cf), from VCM (1 + (Cin + Cp)/Cf)
+* charge gains at 1 kHz: from COL Cin/Cf, from VCM 1 + (Cin + Cp)/Cf
 ac lin 1 1k 1k
 let acol = mag(v(out))
 echo "acol = $&acol"
@@ -95,7 +71,7 @@ noise v(out) vcol dec 40 100 10g
 * each noise run makes two plots, the spectrum first
 setplot previous
 wrdata noise_amp.txt onoise_spectrum
-* P1's event: Q / Cin of the SUM island in reset
+* P1 event: Q/Cin of the SUM island in reset
 alter vp1 dc = $vddv
 alter vp1b dc = 0
 alter vg1 dc = $vddv
@@ -106,13 +82,13 @@ alter eq1 gain = $kav
 noise v(q) vcol dec 40 100 10g
 setplot previous
 wrdata noise_reset.txt onoise_spectrum
-* P2's event: P1 open, P2 and G1 closed
+* P2 event: P1 open, P2 and G1 closed
 alter vp1 dc = 0
 alter vp1b dc = $vddv
 noise v(xp) vcol dec 40 100 10g
 setplot previous
 wrdata noise_p2.txt onoise_spectrum
-* G1's event: P1 and P2 open, G1 closed
+* G1 event: P1 and P2 open, G1 closed
 alter vp2 dc = 0
 alter vp2b dc = $vddv
 noise v(xg) vcol dec 40 100 10g

@@ -1,25 +1,14 @@
-* cds_offset: output offset of the CDS stage at gain 8, before digital correction
-*
-* cds + sh + bias, a zero column step at gain 8 on the plan's counts (50 ns):
-* reset and auto-zero to count 30, P2 open 31 to 61, G1 open from 59, transfer
-* from 61, hold at 101. The held output's departure from VCM is the offset:
-* OTA offset (sampled once, through (Cin + Cp)/Cf), P1 and G1 injection and the
-* S/H pedestal. signoff runs it over fixed-seed mismatch samples (the row takes
-* the sigma); the typical corner's systematic part is printed beside it.
-* Prints vos_mv = v(OUT) - VCM at count 103, two counts after the hold. The
-* hold cap starts at VCM, as a previous dark row leaves it.
+* cds_offset: gain-8 output offset
 .include cells/cds.spice
 
 .param tc=50n
-* Power-up lead-in: the supply ramps from 0 V over 0.5 us with every node at
-* 0 V (.tran uic), PD high for the first microsecond (arming the bias
-* start-up, as the sequencer's reset does), and the row's counts start at
-* tl = 3 us, when the bias and the OTA have settled. (From a solved operating
-* point the gain-boosted OTA can sit in a wrong state: see the design notes.)
+* power-up from 0 V by uic, not an .op, where the gain-boosted OTA can sit
+* in a wrong state (design notes); PD high to 1 us, counts from tl = 3 us
 .param tl=3u
 
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
 VCM vcm 0 0.9
+* zero column step
 VCOL col 0 1.6
 
 VP1  p1  0 pwl(0 {vdd} {tl+30*tc} {vdd} {tl+30*tc+2n} 0)
@@ -41,9 +30,11 @@ XSH vdda 0 out_a out sh shb sh
 .options method=gear reltol=1e-4
 .save v(out) v(out_a) v(vcm)
 .tran 2n {tl+103*tc} uic
+* hold cap at VCM, as a dark row leaves it
 .ic v(out)=0.9
 .control
 run
+* OUT less VCM at count 103
 let vout = -1
 meas tran vout find v(out) at=8.15u
 if vout lt 0

@@ -1,31 +1,16 @@
-* cds_weights: the weight of each sampling event at gain 8
-*
-* cds + sh + bias with ideal phases, the four openings spread 1 us apart so
-* that each is measured alone: P1 (tp1), P2 (tp2), G1 (tg1), then P2 and SH
-* close (ta) and SH opens (tsh). A 10 mV bump present at one opening and gone
-* before the next changes the frozen quantity X of that event; the held
-* output moves by w * A * dX, A the gain from the column. X is what
-* benches/cds_noise.spice takes the variance of:
-*   P1  Q/Cin of the SUM island    column bump, gone 0.2 us after P1 opens
-*   P2  v(CIN) - v(SUM)            column bump from 0.2 us after P1 opens
-*   G1  7/8 (v(SUM) - v(C7B))      charge into SUM across G1's opening
-*   SH  v(OUT) / A                 VCM bump across SH's opening
-* G1's bump is a charge, 5 fC through a 10 fF bench capacitor, so that SUM
-* stands at the same level when G1 opens and at the end: a VCM bump would
-* move SUM and, through C7B's own capacitance to ground, C7's charge.
-* The estimate's weights (1/8, 7/8, 1, 1; charge conservation with unit
-* counts) are printed beside the measured ones; w_err is the largest
-* difference. Each run starts from the same power-up (uic).
+* cds_weights: sampling-event weights
 .include cells/cds.spice
 
 .param tc=50n
 .param tl=3u
+* openings 1 us apart, each measured alone
 .param tp1={tl+30*tc}
 .param tp2={tp1+1u}
 .param tg1={tp2+1u}
 .param ta={tg1+0.5u}
 .param tsh={ta+3u}
 .param tend={tsh+0.5u}
+* bumps, set run by run
 .param bump=0.01
 .param bcol1=0
 .param bcol2=0
@@ -35,10 +20,11 @@
 
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
 VCM vcm 0 pwl(0 0.9 {tsh-0.5u} 0.9 {tsh-0.49u} {0.9+bvcm4} {tsh+0.1u} {0.9+bvcm4} {tsh+0.11u} 0.9)
-* charge bump into SUM for G1's event
+* G1's bump: 5 fC into SUM through 10 fF; a VCM bump would move SUM and,
+* through C7B's ground capacitance, C7's charge
 VQ3 q3 0 pwl(0 0 {tp2+0.2u} 0 {tp2+0.21u} {bq3} {tg1+0.2u} {bq3} {tg1+0.21u} 0)
 CQ3 q3 xcds.sum 10f
-* column: reset level 1.6 V with the bumps, then the signal step before P2 closes
+* column: 1.6 V with the P1 and P2 bumps, then the signal step
 VCOL col 0 pwl(0 {1.6+bcol1} {tp1+0.2u} {1.6+bcol1} {tp1+0.21u} {1.6+bcol2}
 + {tp2+0.2u} {1.6+bcol2} {tp2+0.21u} 1.6 {ta-0.3u} 1.6 {ta-0.29u} {1.6-step})
 
@@ -69,6 +55,7 @@ let t3 = t2 + 1e-6
 let t5 = t3 + 0.5e-6 + 3e-6
 let tr = t5 + 0.5e-6 - 2e-9
 * runs: 0 none, 1 P1, 2 P2, 3 G1, 4 SH, 5 signal step
+* frozen quantities X and held outputs, run by run
 let x1 = vector(6)
 let x2 = vector(6)
 let x3 = vector(6)
@@ -123,7 +110,7 @@ while i lt 6
     echo "Error: a measure failed in run $&i"
     quit 1
   end
-  * Q/Cin, with 1 + (Cin + Cp)/Cin taken as 2: SUM hardly moves under a column bump
+  * Q/Cin, 1 + (Cin + Cp)/Cin taken as 2: SUM hardly moves under a column bump
   let x1[i] = 2*s1 - s2 - s3/8 - 7*s4/8
   let x2[i] = s5 - s9
   let x3[i] = 7*(s6 - s7)/8
@@ -136,6 +123,7 @@ if a lt 7 or a gt 9
   echo "Error: gain from the column $&a: the stage is not at gain 8"
   quit 1
 end
+* weight: output change over A dX; estimates 1/8, 7/8, 1, 1
 let w1 = -(yh[1] - yh[0]) / (a * (x1[1] - x1[0]))
 let w2 = (yh[2] - yh[0]) / (a * (x2[2] - x2[0]))
 let w3 = (yh[3] - yh[0]) / (a * (x3[3] - x3[0]))

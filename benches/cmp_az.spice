@@ -1,21 +1,4 @@
-* cmp_az: phase margin of the comparator's preamp in its auto-zero loop.
-* During AZ each preamp input (X, X') is shorted to its own drain (D1, D2)
-* through a transmission gate, and the pair closes a loop through that switch.
-* The loop cannot be cut from outside the cell, so its loop gain is taken as
-* the return ratio of the input pair's transconductance (the only active
-* element in the differential loop):
-*   Xdut, AZ closed: a differential AC test current i into D1/D2 gives
-*     G = (v(x) - v(x'))/i = Zt/(1 + gm Zt), Zt the transimpedance with gm dead;
-*     the loop gain is T = gm Zt = gm G/(1 - gm G).
-*   Xol, AZ open, D1-X and D2-X' joined by 1 GH (the same operating point: the
-*     switch carries no DC current) and X, X' driven through 1 F: the preamp's
-*     open-loop DC gain A0 = T(0), which fixes gm = A0/((1 + A0) G(0)).
-* Checked once against a scratch copy of the cell with the gates cut from X and
-* X' and a series voltage injected there: 94.7 deg, 28.7 MHz, T(0) 16.56 against
-* 93.0 deg, 27.8 MHz, 16.56 here (typical).
-* Prints pm_az_deg (180 + phase of T where |T| = 1), az_fc_mhz (that
-* crossover), az_gain (A0, the preamp's differential gain) and col_load_ff
-* (the capacitance COL sees at 100 kHz in auto-zero, where it is largest).
+* cmp_az: auto-zero loop margin
 .include cells/cmp.spice
 
 VDDA vdda 0 {vdd}
@@ -35,6 +18,7 @@ VPD pd 0 0
 VPDB pdb 0 {vdd}
 Xdut vdda 0 vddl col vth az azb ref refb lat latb ib1 dec1 pd pdb cmp
 CD1 dec1 0 10f
+* differential test current into D1, D2
 Idp 0 xdut.d1 dc 0 ac 0.5
 Idn 0 xdut.d2 dc 0 ac -0.5
 
@@ -50,7 +34,7 @@ VTN tn 0 dc 0 ac -0.5
 CTP tp xol.x 1
 CTN tn xol.xr 1
 
-* third copy, auto-zero state, for the load it puts on the column
+* third copy: COL's load in auto-zero
 VCOLC colc 0 dc 1.6 ac 1
 IB3 ib3 0 2u
 Xcl vdda 0 vddl colc vth az azb ref refb lat latb ib3 dec3 pd pdb cmp
@@ -58,6 +42,8 @@ CD3 dec3 0 10f
 
 .control
 ac dec 50 1k 10g
+* T = gm Zt, the return ratio of the pair's gm, the loop's only active
+* element: G = Zt/(1 + gm Zt) with AZ closed, gm from the open copy's A0
 let gz = v(xdut.x) - v(xdut.xr)
 let a0v = -(v(xol.d1) - v(xol.d2))/(v(xol.x) - v(xol.xr))
 let a0 = real(a0v[0])
@@ -71,6 +57,7 @@ let ccol = imag(ycol)/(2*pi*frequency)
 let fc = -1
 let phc = -1000
 let colff = -1
+* COL's load at 100 kHz, where it is largest
 meas ac colff find ccol at=100k
 meas ac fc when tmag=1 fall=1
 if fc gt 0

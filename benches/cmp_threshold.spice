@@ -1,15 +1,4 @@
-* cmp_threshold: input-referred gain-decision threshold of cmp, and DEC delay.
-* One row of the column at its own timing (counts of 50 ns): AZ on from 0 with
-* the column at VR = 1.6 V, AZ off at 30, the column falls by the drop during
-* counts 32..42, REF on at 50, LAT on at 55, DEC read at 57.
-* The threshold (the drop at which DEC flips) is found by bisection in this one
-* run. The drop is changed with `alter` on the step source only: no reset and
-* no alterparam, so the mismatch sample drawn when the deck was read stays the
-* same through the search. The stored offset v(x)-v(x') after auto-zero is
-* printed at the first and the last step; redraw_uv, their difference, shows
-* that the comparator under test did not change (it must be ~0).
-* Prints thr_mv (threshold, mV), dec_ns (DEC delay after LAT mid-swing for a
-* drop 5 mV below the threshold), vos_first_mv, vos_last_mv and redraw_uv.
+* cmp_threshold: threshold and DEC delay
 .include cells/cmp.spice
 
 VDDA vdda 0 {vdd}
@@ -19,7 +8,7 @@ IB ib 0 2u
 * column: VR, then a 500 ns ramp down by the drop (counts 32 to 42)
 VR colr 0 1.6
 VSTEP col colr pulse(0 -0.1 1.6u 500n 500n 10u 20u)
-* phases, 3.3 V complementary pairs from {vdd}, 1 ns edges as from a shifter
+* phases: AZ off at count 30, REF on at 50, LAT on at 55; 1 ns edges
 VAZ az 0 pulse({vdd} 0 1.5u 1n 1n 10u 20u)
 VAZB azb 0 pulse(0 {vdd} 1.5u 1n 1n 10u 20u)
 VREF ref 0 pulse(0 {vdd} 2.5u 1n 1n 0.5u 20u)
@@ -29,20 +18,17 @@ VLATB latb 0 pulse({vdd} 0 2.75u 1n 1n 0.25u 20u)
 VPD pd 0 0
 VPDB pdb 0 {vdd}
 Xdut vdda 0 vddl col vth az azb ref refb lat latb ib dec pd pdb cmp
-* DEC drives a flop input and a short wire
+* a flop input and a short wire
 CDEC dec 0 10f
 
+* reltol 1e-5 at tstep 10 ns: offset within 3 uV of a 0.2 ns step
 .options method=gear reltol=1e-5
 .save v(dec) v(lat) v(vdda) v(vddl) v(xdut.x) v(xdut.xr)
 
 .control
-* Steps: 0 and 1 check the bracket (lo must give DEC = 1, hi DEC = 0), then
-* nsteps of bisection, then one run 5 mV below the threshold for dec_ns.
-* Values that must outlive a step are carried in shell variables (set), since
-* each step's plot is destroyed; the offset is measured in uV and the delay
-* taken in ns, as meas and $& keep 6 or 7 digits. tstep 10 ns with reltol
-* 1e-5 stores the same offset as a 0.2 ns step to within 3 uV. Bracket 40 to
-* 160 mV, 11 halvings: 59 uV resolution.
+* steps 0, 1 check the bracket, 40 to 160 mV; 11 halvings, 59 uV; then
+* dec_ns 5 mV below the threshold. Change the drop by alter only: no reset or
+* alterparam, so the mismatch sample stays (redraw_uv checks it)
 let nsteps = 11
 let lo = 0.04
 let hi = 0.16
@@ -74,6 +60,7 @@ while j lt nsteps + 3
   let vlh = v(vddl)[0]/2
   let vah = v(vdda)[0]/2
   let dxuv = (v(xdut.x) - v(xdut.xr))*1e6
+  * DEC at count 57, stored offset at count 31
   meas tran decv find v(dec) at=2.85u
   meas tran vos find dxuv at=1.55u
   let ok = (decv ge 0) and (vos gt -1e8)
@@ -84,6 +71,7 @@ while j lt nsteps + 3
     let ok = ok and (tlat gt 0) and (tdec gt 0)
     let dect = (tdec - tlat)*1e9
   end
+  * carry values past destroy by set; uV and ns, as values keep 6 or 7 digits
   set s_ok = "$&ok"
   set s_dec1 = "$&dec1"
   set s_vos = "$&vos"

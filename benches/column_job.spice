@@ -1,33 +1,8 @@
-* column_job: the whole macro doing its job -- column, sequencer (d_cosim) and pixel
-*
-* One transient: reset, power-down release with a ROW_START in the same clock,
-* wake-up, then eight rows back to back (each ROW_START at count 104 of the
-* row before), with column drops of 1.3 V, 0, 95 mV, 110 mV, 1.0 V, 20 mV,
-* 50 mV and 500 mV (review finding R11): over-range and its recovery, dark,
-* either side of the threshold, full scale, a 1.0 V row after rows that took
-* gain 8 (R5), and the two gain rows. Each row reads its own bench pixel,
-* whose charge sets the drop; the column's real drop (VR at count 29.9 less VS
-* at count 60.9) is what each figure uses.
-* Prints, per row: the drop, the held output, the gain bit and its error
-* against the plan's ideal transfer; then
-*   g8 = (OUT_50mV - OUT_dark) / (drop_50mV - drop_dark)     (both at gain 8)
-*   g1 = (OUT_1.0V - OUT_500mV) / (drop_1.0V - drop_500mV)   (both at gain 1)
-*   bit_errors = rows whose GAIN differs from the expected (95 and 110 mV may
-*                take either gain)
-*   hold_mv = the worst |held OUT - OUT_A just before SH opens| (count 101)
-*   err_mv = the worst input-referred row error, over-range row aside
-*   dec_exc_v = DEC's worst excursion beyond its rails over the run after the
-*               supplies have ramped, the larger of below VSS and above VDDL
-*               (review finding R16; DEC drives the first flop's D input)
-*   cl_break_ns = the least break over the rows between SH's gates turning off
-*               (SH below 5 % of VDDA and SHB above 95 %) and CL's turning on
-*               (CLN above 5 % or CLP below 95 %), at count 101 (R17)
-*   g1_step_mv = the largest |OUT_A at count 60.9 - OUT_A at count 58.9| over
-*               the gain-8 rows: G1's release charge (the column holds still)
+* column_job: the macro doing its job
 .include benches/macro.spice
 
 .param tc=50n
-* PD falls so that it is first sampled low at edge 26; ROW_START in that clock
+* PD first sampled low at edge 26, ROW_START in that clock
 VPDIN pdin 0 pwl(0 {vddl} {25.5*tc} {vddl} {25.5*tc+1n} 0)
 * row k starts at edge 86 + 104 k (wake-up: 60 counts after edge 26)
 .param t0=86*tc
@@ -42,10 +17,8 @@ VRS rowstart 0 pwl(0 0
 + {t0+6*tr-0.5*tc} 0 {t0+6*tr-0.5*tc+1n} {vddl} {t0+6*tr+0.5*tc} {vddl} {t0+6*tr+0.5*tc+1n} 0
 + {t0+7*tr-0.5*tc} 0 {t0+7*tr-0.5*tc+1n} {vddl} {t0+7*tr+0.5*tc} {vddl} {t0+7*tr+0.5*tc+1n} 0)
 
-* eight bench pixels, one a row, each selected through its own row (from
-* half a clock before its row's count 0 to half a clock before the next's);
-* the first carries the column load. A pixel's drop is its charge (see
-* benches/pixel.spice), refilled while PIX_RST is high, moved while PIX_TX is.
+* eight bench pixels, one a row, selected from half a clock before its
+* count 0; the first carries the column load
 .param hi={3.6 + 0}
 VS0 sel0 0 pwl(0 {hi} {t0+1*tr-0.5*tc} {hi} {t0+1*tr-0.5*tc+1n} 0)
 VS1 sel1 0 pwl(0 0 {t0+1*tr-0.5*tc} 0 {t0+1*tr-0.5*tc+1n} {hi} {t0+2*tr-0.5*tc} {hi} {t0+2*tr-0.5*tc+1n} 0)
@@ -55,6 +28,8 @@ VS4 sel4 0 pwl(0 0 {t0+4*tr-0.5*tc} 0 {t0+4*tr-0.5*tc+1n} {hi} {t0+5*tr-0.5*tc} 
 VS5 sel5 0 pwl(0 0 {t0+5*tr-0.5*tc} 0 {t0+5*tr-0.5*tc+1n} {hi} {t0+6*tr-0.5*tc} {hi} {t0+6*tr-0.5*tc+1n} 0)
 VS6 sel6 0 pwl(0 0 {t0+6*tr-0.5*tc} 0 {t0+6*tr-0.5*tc+1n} {hi} {t0+7*tr-0.5*tc} {hi} {t0+7*tr-0.5*tc+1n} 0)
 VS7 sel7 0 pwl(0 0 {t0+7*tr-0.5*tc} 0 {t0+7*tr-0.5*tc+1n} {hi})
+* drops (R11): over-range, dark, either side of the threshold, 1.0 V after
+* gain-8 rows (R5), then 20, 50 and 500 mV
 XPIX0 vpix vrst 0 sel0 pix_rst pix_tx col pixel drop=1.3 load=1
 XPIX1 vpix vrst 0 sel1 pix_rst pix_tx col pixel drop=0 load=0
 XPIX2 vpix vrst 0 sel2 pix_rst pix_tx col pixel drop=0.095 load=0
@@ -84,6 +59,7 @@ let expect[4] = 0
 let expect[5] = 1
 let expect[6] = 1
 let expect[7] = 0
+* per row: drop, held output, gain bit, hold step, CL break, G1 step
 let drop = vector(8) * 0
 let vout = vector(8) * 0
 let bit = vector(8) * 0
@@ -101,6 +77,7 @@ let vhi = 0.95 * vh
 let k = 0
 while k lt 8
   let ts = t0 + k * tr
+  * drop: VR at count 29.9 less VS at 60.9
   let tvr = ts + 29.9 * tc
   let tvs = ts + 60.9 * tc
   let tpre = ts + 100.9 * tc
@@ -117,6 +94,7 @@ while k lt 8
   meas tran va find v(xcol.out_a) at=$&tpre
   meas tran gb find v(gain) at=$&thold
   meas tran vl find v(valid) at=$&thold
+  * CL break after SH's gates are off, count 101 (R17)
   let tw0 = ts + 100.5 * tc
   let tw1 = ts + 102 * tc
   let tsh = -1
@@ -127,6 +105,7 @@ while k lt 8
   meas tran tshb when v(xcol.shb)=$&vhi rise=1 from=$&tw0 to=$&tw1
   meas tran tcln when v(xcol.xcds.cln)=$&vlo rise=1 from=$&tw0 to=$&tw1
   meas tran tclp when v(xcol.xcds.clp)=$&vhi fall=1 from=$&tw0 to=$&tw1
+  * G1's release step, gain-8 rows
   let tg0 = ts + 58.9 * tc
   let tg1 = ts + 60.9 * tc
   let ga0 = -1
@@ -163,6 +142,7 @@ while k lt 8
   let hold[k] = abs(vo - va) * 1000
   let k = k + 1
 end
+* g8 from the 50 mV and dark rows, g1 from the 1.0 V and 500 mV rows
 let g8 = (vout[6] - vout[1]) / (drop[6] - drop[1])
 let g1 = (vout[4] - vout[7]) / (drop[4] - drop[7])
 let errors = 0
@@ -172,8 +152,7 @@ while k lt 8
   if (expect[k] ge 0) & (bit[k] ne expect[k])
     let errors = errors + 1
   end
-  * row error against the plan's transfer: gain 8 rows from the dark row, gain
-  * 1 rows from VCM; input-referred
+  * input-referred error: gain 8 from the dark row, gain 1 from VCM
   if bit[k] gt 0.5
     let e = ((vout[k] - vout[1]) - 8 * (drop[k] - drop[1])) / 8
   else
@@ -195,7 +174,7 @@ end
 let holdw = maximum(hold)
 let brkw = minimum(brk)
 let g1w = maximum(g1s)
-* DEC against its rails once the supplies have ramped (0.5 us)
+* DEC past its rails after the ramp (R16)
 let dmax = -10
 let dmin = 10
 let vll = -1

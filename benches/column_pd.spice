@@ -1,13 +1,4 @@
-* column_pd: power-down current on the 3.3 V supply, whole macro (row: fast_hot)
-*
-* Wake-up, one row (500 mV), then PD rises at the end of the row and the
-* macro stays powered down; the VDDA current is averaged from 5 to 8 us after
-* PD, once the bias and every mirror have gone off, and again from 20 to 23 us
-* after PD: every bias gate is driven to its off rail in power-down (review
-* finding R15), so the current has settled and the two windows agree. VDDL
-* stays on, so the shifters hold their levels and draw no crowbar current.
-* Prints ipd_na (the first window), ipd_late_na (the second) and
-* ipd_drift_pct = 100 |late - early| / early.
+* column_pd: power-down current
 .include benches/macro.spice
 
 .param tc=50n
@@ -15,6 +6,7 @@
 .param tr=104*tc
 .param t0={te+60*tc}
 .param tpd={t0+tr}
+* wake-up, one row, then PD at the row's end
 VPDIN pdin 0 pwl(0 {vddl} {te-0.5*tc} {vddl} {te-0.5*tc+1n} 0 {tpd-0.5*tc} 0 {tpd-0.5*tc+1n} {vddl})
 VRS rowstart 0 pwl(0 0 {te-0.5*tc} 0 {te-0.5*tc+1n} {vddl} {te+0.5*tc} {vddl} {te+0.5*tc+1n} 0)
 
@@ -27,7 +19,7 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 .tran 2n {tpd+23u} uic
 .control
 run
-* PD at edge 190 (9.5 us): 5 to 8 us and 20 to 23 us after it
+* PD at edge 190 (9.5 us): 5 to 8 us and 20 to 23 us after it (R15)
 let iavg = 1
 let ilate = 1
 meas tran iavg avg i(vdda) from=14.5u to=17.5u

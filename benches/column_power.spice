@@ -1,16 +1,11 @@
-* column_power: active current on the 3.3 V supply, whole macro
-*
-* Wake-up, then two rows with a 500 mV drop; the VDDA current is averaged over
-* the whole second row (counts 0 to 104), phases, comparator and shifters
-* switching as in use. VDDA feeds the macro alone: the pixel, its row driver,
-* VCM and VTH are bench sources on supplies of their own.
-* Prints iact_ua.
+* column_power: active current
 .include benches/macro.spice
 
 .param tc=50n
 .param te=26*tc
 .param tr=104*tc
 .param t0={te+60*tc}
+* wake-up, then two rows
 VPDIN pdin 0 pwl(0 {vddl} {te-0.5*tc} {vddl} {te-0.5*tc+1n} 0)
 VRS rowstart 0 pwl(0 0
 + {te-0.5*tc} 0 {te-0.5*tc+1n} {vddl} {te+0.5*tc} {vddl} {te+0.5*tc+1n} 0
@@ -25,7 +20,7 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 .tran 1n {t0+2*tr} uic
 .control
 run
-* the second row: edges 86 + 104 to 86 + 208
+* the second row, 500 mV: edges 86 + 104 to 86 + 208
 meas tran iavg avg i(vdda) from=9.5u to=14.7u
 let iact = -iavg * 1e6
 echo "iact_ua = $&iact"

@@ -1,19 +1,9 @@
-* column_wake: power-down release to a settled first sample, whole macro
-*
-* The macro powers up and sits powered down for 24.5 us with the hold cap at
-* 0 V, longer than the power-down current takes to settle (column_pd reads it
-* 5 to 8 and 20 to 23 us after PD; review finding R15), so the wake-up starts
-* from the settled power-down state. PD is then first sampled low at edge 500
-* with a ROW_START in the same clock (review finding R9), so the request is
-* held through the 60 counts of wake-up and served at their end. Three rows
-* follow with the same 50 mV drop (gain 8); the third is the settled
-* reference.
-* Prints wake_us: from the PD edge (edge 500) to the hold (count 101) of the
-* first row whose held output lies within 0.8 mV of the reference; a run in
-* which neither the first nor the second row does is an error, not a figure.
+* column_wake: wake-up time
 .include benches/macro.spice
 
 .param tc=50n
+* 24.5 us powered down first (R15); PD first sampled low at edge 500,
+* ROW_START in the same clock (R9)
 .param te=500*tc
 .param tr=104*tc
 .param t0={te+60*tc}
@@ -27,6 +17,7 @@ VRS rowstart 0 pwl(0 0
 VSEL sel 0 {3.6 + 0}
 XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.050 load=1
 
+* hold cap at 0 V
 .ic v(out)=0
 .options method=gear reltol=1e-4
 .save v(out) v(gain) v(valid) v(col)
@@ -38,6 +29,7 @@ let tc = 50e-9
 let te = 500 * tc
 let tr = 104 * tc
 let t0 = te + 60 * tc
+* three 50 mV rows, the third the reference
 let v = vector(3) * 0
 let k = 0
 while k lt 3
@@ -53,6 +45,7 @@ while k lt 3
   let v[k] = vo
   let k = k + 1
 end
+* wake_us: PD edge to the hold of the first row within 0.8 mV
 let e0 = abs(v[0] - v[2]) * 1000
 let e1 = abs(v[1] - v[2]) * 1000
 echo "first row off the reference by $&e0 mV, second by $&e1 mV"

@@ -1,9 +1,9 @@
-* ls_delay: level shifter delay, OUT/OUTB edge skew and static current
-* IN is a VDDL pulse with 0.2 ns edges; OUT and OUTB each carry 100 fF of switch gates.
+* ls_delay: delay, skew and static current
 .include cells/ls.spice
 
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vddl}
+* IN with 0.2 ns edges; 100 fF of switch gates on each output
 VIN in 0 pulse(0 {vddl} 20n 0.2n 0.2n 50n 200n)
 Xdut vdda vddl 0 in out outb ls
 CLO out 0 100f
@@ -23,7 +23,7 @@ CLB outb 0 100f
 .meas tran d4 param='toutb_r-tin_f'
 .meas tran delay_ns param='max(max(d1,d2),max(d3,d4))*1e9'
 .meas tran skew_ns param='max(abs(tout_r-toutb_f),abs(tout_f-toutb_r))*1e9'
-* static current, both states, well after the edges (both supplies)
+* static current, both states and supplies
 .meas tran ia_hi avg i(vdda) from=60n to=69n
 .meas tran il_hi avg i(vddl) from=60n to=69n
 .meas tran ia_lo avg i(vdda) from=125n to=139n

@@ -1,33 +1,14 @@
-* ota_gain: OTA DC gain in unity feedback, bias from the bias cell
-*
-* The bias cell has no operating point of its own in the on state (the solver
-* lands in its zero-current state), so the deck runs in two steps:
-*   1. transient: the bias cell powers up (supply and VCM ramp with PD high, PD
-*      released at 2 us) into a copy of the OTA (xt, OUT at 0.9 V); 0 V
-*      sources read the real IB, IB_BN, IB_BP sink currents, averaged over
-*      15 to 20 us;
-*   2. the copy xa, fed from ideal sinks set to those currents, in unity
-*      feedback through an ideal buffer E with a series source VS
-*      (INN = OUT + VS, so OUT = 0.9 V - VS): VS steps OUT from 0.8 to 2.1 V
-*      in 0.1 V steps; at each step an AC run at 1 mHz injects in series
-*      with VS, and the loop gain -v(out)/v(inn) is the OTA's open-loop gain
-*      (the buffer is ideal, so the injection is exact). The steps start at
-*      0.9 V, each from the last one's solution (a first step away from it
-*      did not converge after the transient).
-* Every source of step 1 starts at 0 V and returns there (21 to 22 us), so its
-* copy sits at 0 V in the operating points of step 2 and the solver's last
-* state is near them (an operating point started from the powered copy
-* failed to converge).
-* gain_db is the least over the steps. PD at 0, PDB at {vdd}.
-
+* ota_gain: OTA DC gain
 .include cells/bias.spice
 
-* ---- step 1: bias cell into an OTA copy ----
+* step 1: the bias cell, started by transient (no on-state .op), into a copy;
+* back to 0 V at 21 to 22 us: step 2's .op fails from the powered copy
 VDT  vddt 0 PWL(0 0 1u {vdd} 21u {vdd} 22u 0)
 VPDT pdt  0 PWL(0 0 1u {vdd} 2u {vdd} 2.01u 0)
 VPBT pdbt 0 PWL(0 0 2u 0 2.01u {vdd} 21u {vdd} 22u 0)
 xbt  vddt 0 pdt pdbt ibo ibno ibpo ibc bias
 XDC  ibc ibc vddt vddt sg13_hv_pmos w=4u l=2u   $ comparator's IB diode stand-in
+* ammeters on the three sinks
 Vmo  ibt  ibo  0
 Vmn  ibnt ibno 0
 Vmp  ibpt ibpo 0
@@ -36,7 +17,8 @@ xt   vddt 0 vcmt int outt ibt ibnt ibpt pdt pdbt ota
 CLT  outt 0 1.2p
 ET   int 0 outt 0 1
 
-* ---- step 2: the measured copy ----
+* step 2: the measured copy on ideal sinks at step 1's currents, unity
+* feedback by an ideal buffer: OUT = 0.9 V - VS, AC injected in VS
 VDD  vdda 0 {vdd}
 VCM  vcm  0 {0.9 + 0}
 VPB  pdb  0 {vdd}
@@ -75,6 +57,7 @@ alter iba dc = $&i_ota
 alter ibn dc = $&i_bn
 alter ibp dc = $&i_bp
 
+* from 0.9 V outward, each from the last solution (a jump did not converge)
 set gworst = 1000
 foreach vo 0.9 0.8 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1
   let vs = 0.9 - $vo
@@ -85,6 +68,7 @@ foreach vo 0.9 0.8 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1
     echo "ERROR: OUT not at its set level $vo V (reads $&vod V)"
     quit 1
   end
+  * open-loop gain -v(out)/v(inn) at 1 mHz
   ac lin 1 1e-3 1e-3
   let g = db(mag(v(out))/mag(v(inn)))
   echo "out $vo V: gain $&g dB"

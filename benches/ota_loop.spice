@@ -1,75 +1,10 @@
-* ota_loop: main OTA stability in each loop state of a row, open-loop gain, GBW, current
-*
-* Every copy of the OTA below is independent (own IB sources, set to the bias
-* cell's currents at the corner, review finding R18); one operating point and
-* two AC runs serve them all.
-*
-* Loop gain: Middlebrook's double injection (the method Tian's is built on),
-* exact for a bilateral break. Each loop is broken at the OTA's output pin:
-* oa_* is the pin, ob_* the network side; Vi_* (series voltage) and Ii_* (shunt
-* current into ob_*) inject. Run 1: every Vi at AC 1. Run 2: every Ii at AC 1.
-*   Tv = -v(oa)/v(ob)            (run 1)
-*   Ti = i(Vi)/(1 - i(Vi))       (run 2; i(Vi) is the current into the pin side)
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
-* (checked against an analytic RC/gm loop before use). PM = 180 + phase(T) at
-* the first downward 0 dB crossing. Each meas starts from a sentinel (a failed
-* meas keeps the old value): if a crossing is not found the deck stops with an
-* error and prints no figure.
-*
-* Loop states (C = 100 fF units; ideal bench capacitors and resistors stand for
-* the CDS network; each switch is 5 kohm):
-*   r   reset (P1, G1 closed): OUT to SUM through P1; Cf and C7 (through G1) lie
-*       across P1; Cin 8C to the AC-grounded column; SUM 50 fF wire; OUT CL 2 pF
-*       + 20 fF wire.
-*   r0  reset as the plan words it: as r without Cf/C7 across P1.
-*   h   hold (P1, P2, SH open, G1 closed): Cf + C7 (through G1) from OUT to SUM;
-*       Cin's far plate floats (40 fF to ground: MIM bottom plate and P2's off
-*       gate); SUM 50 fF; OUT CL 2 pF + 20 fF.
-*   a1  amplify gain 1 (P2, G1, SH closed, CL off): Cf + C7 feedback, Cin to AC
-*       ground, OUT loaded by the 1 pF hold cap through SH + 20 fF. At OUT 0.9 V;
-*       a1h the same at OUT 2.1 V.
-*   a8  amplify gain 8 (as a1, G1 open: C7's far plate floats, 40 fF), printed
-*       apart as pm_g8_deg (a8h at OUT 2.1 V).
-* DC: SUM has no DC path but a 1 Gohm resistor from (OUT - shift) (1 Tohm would
-* fight the solver's gmin and halve the level); its pole lies near 100 Hz,
-* far under every crossover. INP = VCM = 0.9 V.
-*
-* Open loop (g08, g09, g15, g21): the OTA with ideal unity feedback (an E
-* buffer, so INN's own capacitance stays off OUT) set to OUT = 0.8, 0.9, 1.5,
-* 2.1 V and 1.2 pF on OUT; T is then the open-loop gain: gain_db is the least
-* |T| at 1 mHz over the four, gbw_mhz the 0 dB crossing at 0.9 V.
-*
-* Booster local loops (pm_bn_deg, pm_bp_deg): the loops run inside the OTA
-* cell and cannot be cut there (a cell holds kit devices only), so each is
-* REBUILT here around a boost_n / boost_p leaf instance with the same cascode
-* device and the same devices on its source node (sink and input device for
-* boost_p, mirror device for boost_n) as cells/ota.spice -- KEEP THESE SIZES
-* EQUAL TO cells/ota.spice. Their gates, the tail node, the cascode's drain and
-* the booster's reference take the DC voltages of two quiet OTA copies q08 and
-* q21 (flattened inner nets, e.g. xq08.x1.a, read by E buffers; the deck
-* checks that the rebuilt loops sit at the real ones' operating point). The
-* loop is broken at the booster's output (cascode gate) with the same double
-* injection: a true loop-gain PM of each booster's own loop, at OUT 0.8 V and
-* 2.1 V. The cascode's drain is held
-* at AC ground (at the booster's crossover OUT carries over 1 pF and the main
-* loop, a few kohm against the cascode's megohms).
-*
-* iota_ua: current into the reset copy's VDDA pin, the three IB references
-* included; iota_core_ua the same less those three currents (the bias block's
-* budget counts them). Power-down current is not taken here: a copy with every
-* device off has no operating point the solver finds beside the others (the
-* OTA alone with open IB pins converges at fast_hot: 0.7 nA).
-
+* ota_loop: OTA loop margins, gain, GBW and current
 .include cells/ota.spice
 .include cells/boost_n.spice
 .include cells/boost_p.spice
 
-* Wrapper: every OTA copy is the cell with .nodeset starting values (the
-* typical operating point; VDDA-referred nets follow {vdd}). The nodesets are
-* only the solver's first guess and are released after it: thirteen high-gain
-* copies in one deck do not converge from zero at every corner (gmin and source
-* stepping failed at fast_hot without them). The rebuilt booster loops get
-* nodesets on both sides of their break (inner nodesets misled the solver).
+* OTA with nodesets at the typical .op: thirteen copies do not converge from
+* zero at fast_hot; the solver releases them after its first guess
 .subckt otan VDDA VSS INP INN OUT IB IB_BN IB_BP
 x1 VDDA VSS INP INN OUT IB IB_BN IB_BP VSS VDDA ota
 .nodeset v(x1.a)=0.45 v(x1.b)=0.45 v(x1.tl)=1.5 v(x1.gb)=1.27 v(x1.vbn)=0.8 v(x1.vbnc)=1.26 v(x1.var)=0.46
@@ -77,30 +12,26 @@ x1 VDDA VSS INP INN OUT IB IB_BN IB_BP VSS VDDA ota
 .nodeset v(IB)={vdd-0.9} v(IB_BN)={vdd-0.9} v(IB_BP)={vdd-0.9}
 .nodeset v(x1.xbp.f1)=0.7 v(x1.xbp.f2)=0.7 v(x1.xbp.t)=1.16 v(x1.xbp.vnc)=1.55 v(x1.xbp.vns)=0.72 v(x1.xbp.n1)={vdd-0.9}
 .nodeset v(x1.xbn.f1)={vdd-0.34} v(x1.xbn.f2)={vdd-0.34} v(x1.xbn.t)={vdd-1.39} v(x1.xbn.vpc)={vdd-1.27} v(x1.xbn.vnt)=0.72 v(x1.xbn.n1)=0.7
-* the same nets as the drawn cell's extraction names them (flat)
+* the same nets, as extraction names them
 .nodeset v(x1.xbp_f1)=0.7 v(x1.xbp_f2)=0.7 v(x1.xbp_t)=1.16 v(x1.xbp_vnc)=1.55 v(x1.xbp_vns)=0.72 v(x1.xbp_n1)={vdd-0.9}
 .nodeset v(x1.xbn_f1)={vdd-0.34} v(x1.xbn_f2)={vdd-0.34} v(x1.xbn_t)={vdd-1.39} v(x1.xbn_vpc)={vdd-1.27} v(x1.xbn_vnt)=0.72 v(x1.xbn_n1)=0.7
 .ends otan
 
-* Add 1 Tohm from every node to ground: with the extracted OTA, Newton found
-* no operating point at low_bias and ss corners and the transient fallback left
-* the 2.1 V copies unsettled; 1000 x RD, far above every output resistance.
+* Tie every node to ground by 1 Tohm (1000 x RD): without it the extracted OTA
+* found no .op at low_bias and ss corners
 .option rshunt=1e12
 Vdd  vdda 0 {vdd}
 Vddr vddr 0 {vdd}
 Vcm  vcm  0 0.9
 
-* ---------------- bias (review finding R18) ----------------
-* Every copy's IB, IB_BN and IB_BP take the bias cell's own sink currents at
-* this corner: a transient starts the cell (it has no reliable operating
-* point), the three currents are read through ammeters on PMOS diodes of the
-* consumers' sizes, and the control section sets ibo, ibn and ibp to them
-* before any loop is solved. Its supply is 0 V in the operating point.
+* bias cell (R18): its sink currents, started by transient, set ibo, ibn and
+* ibp for every copy; its supply is 0 V in the .op
 .param ibo=0 ibn=0 ibp=0
 VDDB vddb 0 pwl(0 0 0.5u {vdd})
 VPDX pdx 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 VPDBX pdbx 0 pwl(0 0 1u 0 1.001u {vdd})
 XBIAS vddb 0 pdx pdbx ibx_o ibx_n ibx_p ibx_c bias
+* ammeters on diodes of the consumers' sizes
 VMO vddb mo 0
 VMN vddb mn 0
 VMP vddb mp 0
@@ -109,7 +40,8 @@ XDN ibx_n ibx_n mn mn sg13_hv_pmos w=4u l=2u ng=1
 XDP ibx_p ibx_p mp mp sg13_hv_pmos w=4u l=2u ng=1
 XDC ibx_c ibx_c vddb vddb sg13_hv_pmos w=1u l=4u ng=1 m=5
 
-* ---------------- reset (r) ----------------
+* each loop broken at the OTA pin: oa_* pin, ob_* network; switches 5 kohm
+* reset (r): P1, G1 closed; Cf and C7 across P1
 xr   vddr 0 vcm sum_r oa_r ib_r ibn_r ibp_r otan
 Iba_r ib_r 0 {ibo}
 Ibn_r ibn_r 0 {ibn}
@@ -125,7 +57,7 @@ C7_r  g7_r sum_r 700f
 Cin_r sum_r 0 800f
 CS_r  sum_r 0 50f
 
-* ---------------- reset without feedback caps across P1 (r0) ----------------
+* reset as the plan words it (r0): r without Cf and C7 across P1
 xr0  vdda 0 vcm sum_r0 oa_r0 ib_r0 ibn_r0 ibp_r0 otan
 Iba_r0 ib_r0 0 {ibo}
 Ibn_r0 ibn_r0 0 {ibn}
@@ -138,7 +70,8 @@ Rp1_r0 ob_r0 sum_r0 5k
 Cin_r0 sum_r0 0 800f
 CS_r0  sum_r0 0 50f
 
-* ---------------- hold (h) ----------------
+* hold (h): P1, P2, SH open; Cin's far plate floats on 40 fF;
+* SUM's DC path 1 Gohm, as 1 Tohm fights gmin and halves the level
 xh   vdda 0 vcm sum_h oa_h ib_h ibn_h ibp_h otan
 Iba_h ib_h 0 {ibo}
 Ibn_h ibn_h 0 {ibn}
@@ -156,7 +89,7 @@ RP_h  cf_h 0 1e12
 CS_h  sum_h 0 50f
 RD_h  ob_h sum_h 1e9
 
-* ---------------- amplify, gain 1, OUT 0.9 V (a1) and 2.1 V (a1h) ----------------
+* amplify, gain 1, OUT 0.9 V (a1) and 2.1 V (a1h): 1 pF hold cap through SH
 xa1  vdda 0 vcm sum_a1 oa_a1 ib_a1 ibn_a1 ibp_a1 otan
 Iba_a1 ib_a1 0 {ibo}
 Ibn_a1 ibn_a1 0 {ibn}
@@ -190,7 +123,7 @@ CS_a1h  sum_a1h 0 50f
 VS_a1h  ob_a1h os_a1h 1.2
 RD_a1h  os_a1h sum_a1h 1e9
 
-* ---------------- amplify, gain 8, OUT 0.9 V (a8) and 2.1 V (a8h) ----------------
+* amplify, gain 8, OUT 0.9 V (a8) and 2.1 V (a8h): C7's far plate floats
 xa8  vdda 0 vcm sum_a8 oa_a8 ib_a8 ibn_a8 ibp_a8 otan
 Iba_a8 ib_a8 0 {ibo}
 Ibn_a8 ibn_a8 0 {ibn}
@@ -226,7 +159,7 @@ CS_a8h  sum_a8h 0 50f
 VS_a8h  ob_a8h os_a8h 1.2
 RD_a8h  os_a8h sum_a8h 1e9
 
-* ---------------- open loop: ideal unity feedback, 1.2 pF, OUT 0.8/0.9/1.5/2.1 V ----------------
+* open loop: ideal unity feedback, 1.2 pF, OUT 0.8, 0.9, 1.5, 2.1 V
 xg08 vdda 0 vcm in_g08 oa_g08 ib_g08 ibn_g08 ibp_g08 otan
 Iba_g08 ib_g08 0 {ibo}
 Ibn_g08 ibn_g08 0 {ibn}
@@ -266,11 +199,9 @@ CL_g21 ob_g21 0 1.2p
 VS_g21 ob_g21 os_g21 1.2
 E_g21  in_g21 0 os_g21 0 1
 
-* ---------------- booster local loops, rebuilt (sizes as in cells/ota.spice) ----------------
-* Quiet copies of the OTA at OUT 0.8 V and 2.1 V (no injection), whose inner
-* nets' DC voltages the rebuilt loops take through E buffers (the nets are
-* reached by their flattened names, e.g. xq08.x1.a; the buffers read them and load
-* nothing, and the copies carry no AC, so only DC arrives).
+* booster loops, rebuilt: KEEP THE SIZES EQUAL TO cells/ota.spice; a cell
+* holds kit devices only, so its loops cannot be cut there
+* quiet copies at OUT 0.8 and 2.1 V: DC of inner nets, by E buffers on flat names
 xq08 vdda 0 vcm in_q08 ob_q08 ib_q08 ibn_q08 ibp_q08 otan
 Iba_q08 ib_q08 0 {ibo}
 Ibn_q08 ibn_q08 0 {ibn}
@@ -285,6 +216,7 @@ Ibp_q21 ibp_q21 0 {ibp}
 CL_q21 ob_q21 0 1.2p
 VS_q21 ob_q21 os_q21 1.2
 E_q21  in_q21 0 os_q21 0 1
+* cascode drains at AC ground: OUT's 1 pF is a few kohm at the crossover
 E_a08  a_08   0 xq08.x1.a   0 1
 E_bn08 vbn_08 0 xq08.x1.vbn 0 1
 E_tl08 tl_08  0 xq08.x1.tl  0 1
@@ -300,7 +232,7 @@ E_o21  o_21   0 ob_q21   0 1
 E_c21  c_21   0 xq21.x1.c   0 1
 E_d21  d_21   0 xq21.x1.d   0 1
 
-* boost_p loop at OUT 0.8 V: booster out -> break -> MC2 gate; MC2 source B -> booster INN
+* boost_p loop at OUT 0.8 V: out -> break -> MC2 gate; MC2 source B -> INN
 xbp08  vdda 0 ibq_bp08 a_08 b_bp08 oa_bp08 0 vdda boost_p
 Ibq_bp08 ibq_bp08 0 {ibp}
 Vi_bp08 ob_bp08 oa_bp08 dc 0 ac 1
@@ -316,7 +248,7 @@ Ii_bp21 0 ob_bp21 dc 0 ac 0
 XMC2_bp21 o_21 ob_bp21 b_bp21 0 sg13_hv_nmos w=7u l=1u ng=1
 XMN2_bp21 b_bp21 vbn_21 0 0 sg13_hv_nmos w=23u l=4u ng=23
 XMI2_bp21 b_bp21 in_21 tl_21 tl_21 sg13_hv_pmos w=90u l=0.5u ng=20
-* boost_n loop at OUT 0.8 V: booster out -> break -> MP6 gate; MP6 source CP -> booster INN
+* boost_n loop at OUT 0.8 V: out -> break -> MP6 gate; MP6 source CP -> INN
 xbn08  vdda 0 ibq_bn08 c_08 cp_bn08 oa_bn08 0 vdda boost_n
 Ibq_bn08 ibq_bn08 0 {ibn}
 Vi_bn08 ob_bn08 oa_bn08 dc 0 ac 1
@@ -331,6 +263,7 @@ Ii_bn21 0 ob_bn21 dc 0 ac 0
 XMP6_bn21 o_21 ob_bn21 cp_bn21 vdda sg13_hv_pmos w=9u l=0.8u ng=1
 XMP4_bn21 cp_bn21 d_21 vdda vdda sg13_hv_pmos w=6u l=1u ng=1
 
+* nodesets on both sides of each break (inner ones misled the solver)
 .nodeset v(ob_r)=0.9 v(oa_r)=0.9 v(ob_r0)=0.9 v(oa_r0)=0.9 v(ob_h)=0.9 v(oa_h)=0.9 v(ob_a1)=0.9 v(oa_a1)=0.9 v(ob_a1h)=2.1 v(oa_a1h)=2.1 v(ob_a8)=0.9 v(oa_a8)=0.9
 .nodeset v(ob_a8h)=2.1 v(oa_a8h)=2.1 v(ob_g08)=0.8 v(oa_g08)=0.8 v(ob_g09)=0.9 v(oa_g09)=0.9 v(ob_g15)=1.5 v(oa_g15)=1.5 v(ob_g21)=2.1 v(oa_g21)=2.1
 .nodeset v(ob_q08)=0.8 v(ob_q21)=2.1
@@ -363,7 +296,7 @@ alterparam ibn = $inv
 alterparam ibp = $ipv
 reset
 op
-* operating-point sanity: the copies must sit where they were set
+* check the copies sit where they were set
 let vout_r = v(ob_r)
 let vout_a1h = v(ob_a1h)
 let vout_g08 = v(ob_g08)
@@ -378,8 +311,7 @@ if abs(vout_a1h - 2.1) > 0.05
   echo "ERROR: amplify copy not at 2.1 V"
   quit 1
 end
-* the rebuilt booster loops must read the quiet copies' inner nets (a wrong
-* flattened name would leave a floating node) and settle where the real ones do
+* check the rebuilt loops: a wrong flat name leaves a node floating
 let chk_a = v(a_08)
 let chk_c = v(c_08)
 let chk_b = v(b_bp08) - v(xq08.x1.b)
@@ -401,6 +333,8 @@ if abs(chk_cp) > 0.02
   echo "ERROR: rebuilt boost_n loop not at the OTA's operating point"
   quit 1
 end
+* iota_ua at the reset copy's VDDA pin; the core figure less the IB
+* currents, which the bias block's budget counts
 echo "iota_ua = $&iota"
 let iotac = iota - ($iov + $inv + $ipv) * 1e6
 echo "iota_core_ua = $&iotac"
@@ -443,6 +377,7 @@ foreach st r r0 h a1 a1h a8 a8h g08 g09 g15 g21 bp08 bp21 bn08 bn21
   let tv = -ac1.v(oa_$st)/ac1.v(ob_$st)
   let iy = ac2.i(vi_$st)
   let ti = iy/(1 - iy)
+  * Middlebrook's double injection, exact for a bilateral break
   let t_$st = (tv*ti - 1)/(tv + ti + 2)
   let tdb_$st = db(t_$st)
   let tph = cph(t_$st)*180/pi
@@ -469,6 +404,7 @@ foreach st r r0 h a1 a1h a8 a8h g08 g09 g15 g21 bp08 bp21 bn08 bn21
   let xa0 = a0_$st
   echo "state $st: crossover $&xfc Hz, PM $&xpm deg, |T(1 mHz)| $&xa0 dB"
 end
+* worst PM over reset, hold, gain 1; gain 8 apart; gain_db least over OUT
 let pmr = min(pm_r, pm_r0)
 let pm = min(pmr, pm_h)
 let pm = min(pm, pm_a1)

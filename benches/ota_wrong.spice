@@ -1,17 +1,4 @@
-* ota_wrong: recovery of the OTA from forced wrong states
-*
-* cds + sh + bias. After power-up in reset, P1 opens at t1 (P2 and G1 stay
-* closed, SH open, CL on: the hold loop) and a bench switch forces one node
-* to a rail for 0.9 us; at t2 the switch lets go and P1 closes, starting a
-* reset (review finding R19). Cases:
-*   1  boost_n's output GP at VDDA (the PMOS cascode off)
-*   2  boost_p's output GB at VSS (the NMOS cascode off)
-*   3  boost_p's output GB at VDDA
-*   4  OUT_A at VSS
-*   5  OUT_A at VDDA
-* Prints rec_us: the latest time after t2 at which OUT_A is still more than
-* 1 mV, or the forced node more than 10 mV, from its level 3 us later, the
-* worst case.
+* ota_wrong: recovery from wrong states
 .include cells/cds.spice
 
 .param tc=50n
@@ -23,6 +10,7 @@ VDDA vdda 0 pwl(0 0 0.5u {vdd})
 VCM vcm 0 0.9
 VCOL col 0 1.6
 
+* P1 open from t1 to t2 (R19): P2, G1 closed, SH open, CL on
 VP1  p1  0 pwl(0 {vdd} {t1} {vdd} {t1+2n} 0 {t2} 0 {t2+2n} {vdd})
 VP1B p1b 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t2} {vdd} {t2+2n} 0)
 VP2  p2  0 {vdd}
@@ -39,7 +27,8 @@ XMCMP ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=2u l=2u
 XCDS vdda 0 col vcm out_a p1 p1b p2 p2b g1 g1b sh shb ib_ota ib_bn ib_bp pd pdb cds
 XSH vdda 0 out_a out sh shb sh
 
-* forcing switches, closed from t1 + 0.1 us to t2 in their own case
+* forcing switches, closed from t1 + 0.1 us to t2 in their own case:
+* 1 GP at VDDA, 2 GB at VSS, 3 GB at VDDA, 4 OUT_A at VSS, 5 OUT_A at VDDA
 VF1 f1 0 pwl(0 0 {t1+0.1u} 0 {t1+0.101u} {c1} {t2} {c1} {t2+1n} 0)
 VF2 f2 0 pwl(0 0 {t1+0.1u} 0 {t1+0.101u} {c2} {t2} {c2} {t2+1n} 0)
 VF3 f3 0 pwl(0 0 {t1+0.1u} 0 {t1+0.101u} {c3} {t2} {c3} {t2+1n} 0)
@@ -59,6 +48,8 @@ SF5 out_a vdda f5 0 swf
 .control
 let tr = 3e-6 + 1e-6
 let tf = tr + 3e-6 - 2e-9
+* rec_us: last exit from 1 mV (OUT_A) or 10 mV (forced node) of the level
+* 3 us after t2, worst case
 let worst = -1
 let k = 1
 while k le 5
@@ -103,7 +94,7 @@ while k le 5
     echo "Error: a measure failed in case $&k"
     quit 1
   end
-  * the force took: the forced node sat over 0.3 V from its own level
+  * check the force took: over 0.3 V from the node's own level
   if abs(nfor - nfin) lt 0.3
     echo "Error: case $&k did not force its node: $&nfor V forced, $&nfin V after"
     quit 1

@@ -1,24 +1,8 @@
-* sh_hold: sample-and-hold pedestal, droop and on-resistance
+* sh_hold: pedestal, droop and on-resistance
 .include cells/sh.spice
 .include cells/ls.spice
-*
-* Five copies of the sample-and-hold track their IN for 1 us and hold at t = 1 us. Each copy
-* is driven as in the column: by its own level shifter (cells/ls.spice) from a 1.2 V phase
-* that falls at 1 us with a 0.5 ns edge (the sequencer's bridge), so SH and SHB carry the
-* shifter's real edges and skew, each loaded as in the column by one S/H and the CL
-* interlock's gates in cds.spice (about 9 fF on SH, 2 fF on SHB).
-*   X1 IN 0.9 V and X2 IN 1.95 V: IN stays put while OUT holds
-*   X3 IN 1.4 V: IN stays put
-*   X4 IN 0.9 V -> 1.95 V and X5 IN 1.95 V -> 0.9 V, 200 ns after hold (the OTA output moving
-*     on to its next reset while OUT holds): the far-end swing across the open switch
-* Figures:
-*   ped_mv    worst |pedestal| over IN = 0.9, 1.4, 1.95 V (X1, X3, X2): OUT 100 ns after the
-*             edge less OUT 1 ns before it
-*   droop_mv  worst |change of OUT| from 100 ns to 10.1 us after hold, over X1, X2, X4, X5
-*   ron_kohm  worst switch resistance over IN = 0.9 to 1.95 V (a DC sweep of copy XR with
-*             SH on and a 1 uA bench current drawn from OUT, run before the transient)
-* Every figure is computed from measures that must succeed: a failed measure stops the run.
 
+* five copies, each on its own shifter; hold at 1 us
 VDD  vdda 0 {vdd}
 VDDL vddl 0 {vddl}
 VSHL shl 0 PWL(0 {vddl} 1u {vddl} 1.0005u 0)
@@ -26,8 +10,10 @@ VSHL shl 0 PWL(0 {vddl} 1u {vddl} 1.0005u 0)
 VI1 in1 0 0.9
 VI2 in2 0 1.95
 VI3 in3 0 1.4
+* X4, X5: IN moves 200 ns after hold, as the OTA's next reset
 VI4 in4 0 PWL(0 0.9 1.2u 0.9 1.21u 1.95)
 VI5 in5 0 PWL(0 1.95 1.2u 1.95 1.21u 0.9)
+* SH, SHB loads: one S/H and the CL interlock's gates
 XL1 vdda vddl 0 shl sh1 shb1 ls
 CS1 sh1 0 9f
 CSB1 shb1 0 2f
@@ -49,7 +35,7 @@ CS5 sh5 0 9f
 CSB5 shb5 0 2f
 X5 vdda 0 in5 out5 sh5 shb5 sh
 
-* on-resistance copy: IN swept in the DC run; the 1 uA bench load is set to 0 for the transient
+* on-resistance copy: 1 uA drawn from OUT in the DC run only
 VRIN rin 0 1.4
 XLR vdda vddl 0 shl shr shbr ls
 XR vdda 0 rin rout shr shbr sh
@@ -59,12 +45,14 @@ IRL rout 0 1u
 .save v(out1) v(out2) v(out3) v(out4) v(out5) v(rin) v(rout)
 
 .control
+* on-resistance over IN = 0.9 to 1.95 V
 dc VRIN 0.9 1.95 0.01
 let ron = (v(rin) - v(rout))/1e-6
 let ronk = vecmax(ron)/1e3
 set ronk_txt = "$&ronk"
 alter IRL dc=0
 tran 0.2n 11.2u 0 5n
+* pedestal: 100 ns after hold less 1 ns before; droop to 11.1 us
 meas tran o1a find v(out1) at=0.999u
 meas tran o1b find v(out1) at=1.1u
 meas tran o1c find v(out1) at=11.1u

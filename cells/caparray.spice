@@ -1,25 +1,9 @@
-* caparray: the CDS stage's 16-unit capacitor array, 100 fF cap_cmim units.
-*   Cin = 8 units (CIN), Cf = 1 unit (CF), C7 = 7 units (C7); every top plate on SUM.
-*   A 4 x 4 grid with a ring of 20 dummy units (both plates on VSS) around it.
-*
-*   Placement (row by row, column a..d), as layout/caparray.tcl draws it:
-*       a    b    c    d
-*   1   C7   Cin  Cin  C7
-*   2   Cin  C7   Cf   Cin
-*   3   Cin  C7   C7   Cin
-*   4   C7   Cin  Cin  C7
-*   Cin (8) and Cf + C7 (8) are both symmetric about the grid centre; Cf sits
-*   beside it (a 4 x 4 grid has no centre cell), so a linear gradient moves the
-*   gain-8 ratio Cin/Cf by under 0.1 %.
-*
-*   Unit: w = l = 8.11 um gives 1.5 fF/um2 x 65.8 um2 + 40 aF/um x 32.4 um
-*   = 100.0 fF. Each unit is its own instance, so each draws its own mismatch
-*   (the kit's 1 %/sqrt(um2) gives 0.12 % a unit).
-*   A cap_cmim's first terminal is the top plate (reached through Vmim on
-*   TopMetal1; Metal5 is the bottom plate), which
-*   goes to SUM so the bottom plate's parasitics load the driven nodes.
+* CDS capacitor array
 .subckt caparray SUM CIN CF C7 VSS
-* Cin: 8 units, column line to SUM (gain 8 = Cin / Cf)
+* unit 100.0 fF: 1.5 fF/um2 x 65.8 um2 + 40 aF/um x 32.4 um
+* one instance a unit, so each draws its own mismatch (0.12 %)
+* top plate (first pin) on SUM: bottom-plate parasitics load driven nodes
+* Cin: 8 units (gain 8 = Cin / Cf)
 XCI1 SUM CIN cap_cmim w=8.11u l=8.11u
 XCI2 SUM CIN cap_cmim w=8.11u l=8.11u
 XCI3 SUM CIN cap_cmim w=8.11u l=8.11u
@@ -28,9 +12,9 @@ XCI5 SUM CIN cap_cmim w=8.11u l=8.11u
 XCI6 SUM CIN cap_cmim w=8.11u l=8.11u
 XCI7 SUM CIN cap_cmim w=8.11u l=8.11u
 XCI8 SUM CIN cap_cmim w=8.11u l=8.11u
-* Cf: 1 unit, always in feedback (gain 8)
+* Cf: 1 unit, always in feedback
 XCF1 SUM CF cap_cmim w=8.11u l=8.11u
-* C7: 7 units, switched into feedback by G1 (gain 1 = Cin / (Cf + C7))
+* C7: 7 units, in feedback through G1 (gain 1)
 XC71 SUM C7 cap_cmim w=8.11u l=8.11u
 XC72 SUM C7 cap_cmim w=8.11u l=8.11u
 XC73 SUM C7 cap_cmim w=8.11u l=8.11u
@@ -38,7 +22,7 @@ XC74 SUM C7 cap_cmim w=8.11u l=8.11u
 XC75 SUM C7 cap_cmim w=8.11u l=8.11u
 XC76 SUM C7 cap_cmim w=8.11u l=8.11u
 XC77 SUM C7 cap_cmim w=8.11u l=8.11u
-* dummy ring: 20 units, both plates on VSS, so edge units see the same etch
+* dummy ring, 20 units: edge units see the same etch
 XD1 VSS VSS cap_cmim w=8.11u l=8.11u
 XD2 VSS VSS cap_cmim w=8.11u l=8.11u
 XD3 VSS VSS cap_cmim w=8.11u l=8.11u

@@ -1,8 +1,4 @@
-"""Layout pictures for the README and the datasheet.
-
-Draws build/gds/CELL.gds (made by `make build`) with the kit's layer colours
-into doc/CELL.png. Run with the kit's Python: $PYTHON_EXE doc/plot_layout.py ota caparray
-"""
+"""Layout pictures."""
 import os
 import sys
 

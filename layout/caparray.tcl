@@ -50,9 +50,8 @@ proc place {i j name} {
     identify $name
 }
 
-# At gain 8 C7 floats, and any capacitance from C7 to CF or CIN then acts
-# as Cf or Cin: a metal4 VSS plane under the 4 x 4 hides the tracks from the
-# plates (holes at the via stacks), tied up to the fence at every crossing
+# metal4 VSS plane under the 4 x 4, tied to the fence: at gain 8 C7 floats,
+# and its capacitance to CF or CIN would count as Cf or Cin
 rect metal4 [expr {0.5 * $P}] [expr {0.5 * $P}] [expr {4.5 * $P}] [expr {4.5 * $P}]
 for {set k 0} {$k < 5} {incr k} {
     for {set l 0} {$l < 5} {incr l} {
@@ -139,8 +138,7 @@ via via2 metal2 metal3 $xbus(CIN,w) -6.3 0.2 0.4
 via via2 metal2 metal3 $xbus(CIN,e) -6.3 0.2 0.4
 rect metal2 $xbus(CIN,w) -6.4 $xbus(CIN,e) -6.2
 
-# VSS fence: metal5 at every mid-gap between the bottom plates, out to the
-# dummy ring straps
+# VSS fence: metal5 at every mid-gap, out to the dummy ring
 for {set k 0} {$k < 5} {incr k} {
     set m [expr {($k + 0.5) * $P}]
     rect metal5 [expr {$m - 0.4}] 0 [expr {$m + 0.4}] [expr {5 * $P}]

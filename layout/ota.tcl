@@ -1,9 +1,5 @@
 # OTA layout, both boosters, flat
 
-# Each device in its own guard ring, tied to its bulk. A pin rises on metal3
-# to its net's metal4 track in the channel above its row; metal5 spines join
-# the rows. Units are Magic's internal 5 nm (200 a micron).
-
 units internal
 snap internal
 load ota
@@ -49,8 +45,8 @@ proc mos {name kind w l nf d g s b x y} {
     set W [um $w]
     set L [um $l]
     set p [expr {$L + 76}]
-    # drains and sources: via2 at the top of each metal2 stub; short end stubs grow
-    # outwards to the metal2 minimum area
+    # drains and sources: via2 atop each metal2 stub; short end stubs grow to
+    # the metal2 minimum area
     set sh [expr {$W / 2 - 6}]
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$ox + (2 * $k - $nf) * $p / 2}]
@@ -128,9 +124,8 @@ proc mim {name w l top bot x y} {
     return [list [expr {$hw * 2 + 1100}] [expr {$hw * 2}]]
 }
 
-# ---- rows, bottom to top: {name kind w l nf D G S B} per generator instance,
-#      kind c a MIM {name c w l top bottom}; rows that share the sensitive
-#      nets (A B C CP GB GP) lie next to each other ----
+# rows, bottom to top: {name kind w l nf D G S B}, a MIM {name c w l top bottom};
+# rows sharing A B C CP GB GP lie side by side
 set rows {
     {
         {XBN_MNL   n 1   2    1 bn_vnt bn_vnt VSS VSS}
@@ -237,8 +232,8 @@ set rows {
 }
 set ports {VDDA VSS INP INN OUT IB IB_BN IB_BP PD PDB}
 
-# ---- place the rows; each row's pins go to tracks in the channel above it,
-#      the sensitive nets on the lowest tracks (shortest rises), a track apart ----
+# place the rows; pins to tracks in the channel above, sensitive nets lowest
+# and a track apart
 set near {A B C CP D OUT GB GP}
 set y 0
 set channels {}
@@ -272,9 +267,7 @@ foreach row $rows {
     set y [expr {$ty + 200}]
 }
 
-# ---- spines: a metal5 vertical for each net on more than one channel and
-#      each port, over the middle of its pins, 0.8 um clear of the others and
-#      the MIMs ----
+# metal5 spines: ports and nets on several channels, 0.8 um clear
 set count {}
 foreach ch $channels {
     foreach n [dict keys [lindex $ch 1]] {dict incr count $n}
@@ -316,7 +309,7 @@ foreach n $ports {
     if {![dict exists $spines $n]} {error "port $n has no pin"}
 }
 
-# ---- metal3 rises, metal4 tracks, metal5 spines ----
+# metal3 rises, metal4 tracks, metal5 spines
 foreach ch $channels {
     lassign $ch cpins tracks
     set xs {}
@@ -344,13 +337,13 @@ dict for {n sp} $spines {
     paint_box metal5 [expr {$spx - 20}] $y0 [expr {$spx + 20}] $y1
 }
 
-# ---- vias last, over their metal ----
+# vias last, over their metal
 foreach v $vias {
     lassign $v layer x0 y0 x1 y1
     paint_box $layer $x0 $y0 $x1 $y1
 }
 
-# ---- ports, on the spines' upper ends ----
+# ports on the spines' upper ends
 set i 1
 foreach n $ports {
     lassign [dict get $spines $n] spx y0 y1

@@ -1,32 +1,4 @@
-// Sakavel sequencer: row readout and wake-up phases of one column.
-//
-// Timing (architecture, section 4), in CLK counts of 50 ns from the edge that
-// accepts ROW_START (count 0):
-//     0  P1 P2 G1 AZ on, REF off, PIX_RST on, SH off (CL on)
-//    10  PIX_RST off
-//    30  P1 off, AZ off
-//    31  P2 off
-//    32  PIX_TX on        42  PIX_TX off
-//    50  REF on           55  LAT on
-//    57  DEC into the first flop, 58 into the second
-//    59  G1 off if the decision is gain 8
-//    60  LAT off, REF off
-//    61  P2 on, SH on (CL off)
-//   101  SH off (CL on): sample held; VALID and GAIN
-//   102  P1, G1, AZ back on (idle auto-zero, a clock after SH opens)
-//   104  row over: a ROW_START sampled at this edge starts the next row
-//
-// Request rules (architecture, section 2; review finding R9). PD and ROW_START
-// are sampled on CLK. Outside reset every ROW_START is served or answered by
-// exactly one MISS: while PD is high, MISS; during wake-up, held pending and
-// served when wake-up ends; PD rising with a request pending, MISS; during a
-// row, MISS. During reset nothing is missed. Reset asserts asynchronously and
-// is released through two flops, so reset lasts to the second CLK edge after
-// RST_N rises.
-//
-// Wake-up: PD sampled low starts W = 60 counts with the bias on and P1, G1, AZ
-// on, P2 and SH off; then READY rises, or a pending request is served at once
-// (its count 0 is that edge). PD sampled high abandons any row with no VALID.
+// Sakavel sequencer
 `timescale 1ns / 1ps
 module seq #(
     parameter int unsigned W = 60  // wake-up counts
@@ -51,7 +23,7 @@ module seq #(
     output logic gain,       // 1 = the held sample was taken at gain 8
     output logic valid,      // a sample is held
     output logic ready,      // powered, woken and idle
-    output logic miss        // one-clock pulse: a ROW_START was dropped
+    output logic miss        // high one clock for each ROW_START dropped
 );
 
   typedef enum logic [1:0] {
@@ -81,6 +53,8 @@ module seq #(
   logic dec_s1, dec_s2;        // decision synchroniser (counts 57, 58)
   logic gain8, gain8_d;        // decision taken for the current row
   logic miss_d, gain_d, valid_d;
+  logic owe, owe_d;            // a second MISS still to pulse
+  logic [1:0] lost;            // requests dropped at this edge
 
   // next state and the requests
   always_comb begin
@@ -88,15 +62,15 @@ module seq #(
     cnt_d     = cnt;
     pending_d = pending;
     gain8_d   = gain8;
-    miss_d    = 1'b0;
+    lost      = 2'd0;
     gain_d    = gain;
     valid_d   = valid;
     if (pd) begin
-      // power-down wins: a request now, or one still pending, is missed
+      // power-down wins: a request now, and one still pending, are each missed
       state_d   = S_OFF;
       cnt_d     = '0;
       pending_d = 1'b0;
-      miss_d    = row_start | pending;
+      lost      = {1'b0, row_start} + {1'b0, pending};
       valid_d   = 1'b0;  // a row is abandoned; a held sample droops unbiased
     end else begin
       unique case (state)
@@ -112,12 +86,14 @@ module seq #(
               cnt_d     = '0;
               pending_d = 1'b0;
               gain8_d   = 1'b0;
+              lost      = {1'b0, pending & row_start};  // serve one, miss the other
             end else begin
               state_d = S_IDLE;
             end
           end else begin
             cnt_d     = cnt + 7'd1;
             pending_d = pending | row_start;
+            lost      = {1'b0, pending & row_start};  // one request waits, not two
           end
         end
         S_IDLE: begin
@@ -136,8 +112,8 @@ module seq #(
               state_d = S_IDLE;
             end
           end else begin
-            cnt_d  = cnt + 7'd1;
-            miss_d = row_start;
+            cnt_d = cnt + 7'd1;
+            lost  = {1'b0, row_start};
           end
           if (cnt_d == 7'd59 && state_d == S_ROW) gain8_d = dec_s2;
           if (cnt_d == 7'd61 && state_d == S_ROW) valid_d = 1'b0;
@@ -149,6 +125,9 @@ module seq #(
         default: state_d = S_OFF;
       endcase
     end
+    // one MISS pulse a lost request: a second one waits a clock
+    miss_d = (lost != 2'd0) | owe;
+    owe_d  = ({1'b0, lost} + {2'b00, owe}) > 3'd1;
   end
 
   // the phases that the next count (or state) asks for
@@ -196,6 +175,7 @@ module seq #(
       state   <= S_OFF;
       cnt     <= '0;
       pending <= 1'b0;
+      owe     <= 1'b0;
       gain8   <= 1'b0;
       miss    <= 1'b0;
       gain    <= 1'b0;
@@ -216,11 +196,13 @@ module seq #(
       state   <= S_OFF;
       cnt     <= '0;
       pending <= 1'b0;
+      owe     <= 1'b0;
       miss    <= 1'b0;
     end else begin
       state   <= state_d;
       cnt     <= cnt_d;
       pending <= pending_d;
+      owe     <= owe_d;
       gain8   <= gain8_d;
       miss    <= miss_d;
       gain    <= gain_d;

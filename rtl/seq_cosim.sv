@@ -1,11 +1,7 @@
-// Co-simulation wrapper of the sequencer for ngspice's d_cosim (Icarus).
-// One input vector and one output vector, so that the port order that the
-// co-simulation bridge sees is fixed by the bit index alone.
-//   vin  [0] clk  [1] rst_n  [2] pd  [3] row_start  [4] dec
-//   vout [0] p1   [1] p2     [2] g1  [3] az         [4] ref  [5] lat  [6] sh
-//        [7] pd_a [8] pix_rst [9] pix_tx [10] gain  [11] valid [12] ready [13] miss
+// Sequencer wrapper for d_cosim
 `timescale 1ns / 1ps
 module seq_cosim (
+    // one vector each way: the bit index alone fixes the bridge's port order
     input  logic [4:0]  vin,
     output logic [13:0] vout
 );

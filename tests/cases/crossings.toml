@@ -1,6 +1,4 @@
-# Crossings of the specification's ranges (review finding R20): each block's
-# shortest bench once, outside CI, where the locked corners do not reach.
-# `make crossings` runs it; the results are recorded in doc/design-notes.md.
+# Crossings of the ranges (R20)
 kind = "models"
 kit = "ihp-sg13g2"
 name = "crossings"

@@ -1,9 +1,4 @@
-// Reset test of the sequencer in Icarus: every output must be known (0 or 1)
-// from the moment RST_N is low, whatever the inputs were, and stay known after
-// the release. The inputs start unknown (X) and the registers start unknown,
-// as at power-up; reset is asserted once at power-up and again in each phase
-// of operation (power-down, wake-up, idle, and a row at several counts).
-// Prints x_outputs = the number of sampled output bits that were X or Z.
+// Sequencer reset test
 `timescale 1ns / 1ps
 module seq_reset_tb;
   logic clk = 1'b0, rst_n, pd, row_start, dec;
@@ -25,7 +20,7 @@ module seq_reset_tb;
     end
   endtask
 
-  // reset in the middle of whatever is going on, then check every output
+  // reset mid-phase, then check every output
   task automatic reset_now(string where);
     #7 rst_n = 1'b0;
     #1 check({where, ", reset asserted"});
@@ -37,6 +32,7 @@ module seq_reset_tb;
   endtask
 
   initial begin
+    // power-up: inputs and registers unknown
     rst_n = 1'bx; pd = 1'bx; row_start = 1'bx; dec = 1'bx;
     #13 rst_n = 1'b0;
     #1 check("power-up, reset asserted");
@@ -65,6 +61,7 @@ module seq_reset_tb;
       dec = n[0];
       reset_now($sformatf("row count %0d", n));
     end
+    // x_outputs: sampled output bits that were X or Z
     $display("samples = %0d", samples);
     $display("x_outputs = %0d", x_outputs);
     $finish;

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Sequencer through the stock flow
+set -euo pipefail
+cd "$(dirname "$0")/.."
+: "${FLOW_HOME:?is not set}"
+work=build/flow
+res=$work/results/ihp-sg13g2/seq/base
+logs=$work/logs/ihp-sg13g2/seq/base
+kit=$FLOW_HOME/platforms/ihp-sg13g2
+
+# remove the last run
+rm -rf $work/{results,logs,reports,objects}/ihp-sg13g2/seq
+mkdir -p $work
+
+# run the flow on 3 threads
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=$work NUM_CORES=3 \
+  > $work/flow.log 2>&1 || { tail -40 $work/flow.log >&2; exit 1; }
+
+# check the GDS with the kit's minimal deck
+klayout -b -zz -rd in_gds=$res/6_final.gds -rd report_file=$work/drc.lyrdb \
+  -rd threads=1 -rd densityRules=false -r $kit/drc/sg13g2_minimal.lydrc > $work/drc.log 2>&1 \
+  || { tail -20 $work/drc.log >&2; exit 1; }
+route=$(jq -e '.detailedroute__route__drc_errors' $logs/5_2_route.json)
+drc=$(grep -c '<item>' $work/drc.lyrdb) || [ -s $work/drc.lyrdb ]
+
+# time each corner from the routed layout
+KIT=$kit RES=$res openroad -no_init -exit flow/slack.tcl > $work/slack.log 2>&1 \
+  || { tail -20 $work/slack.log >&2; exit 1; }
+slack=$(grep -E '^slack_(slow|fast)_ns = -?[0-9.]+$' $work/slack.log)
+[ "$(wc -l <<< "$slack")" = 2 ] || { echo "slack not read" >&2; exit 1; }
+
+echo "violations = $((route + drc))"
+echo "$slack"

@@ -35,7 +35,16 @@ stage and its switches), `cmp.spice` (auto-zeroed latched comparator),
 start-up and power-down), `ls.spice` (level shifter) and `column.spice` (the
 macro's analog side). The sequencer is `rtl/seq.sv`, co-simulated inside
 ngspice through d_cosim (`rtl/seq_cosim.sv`). Benches are plain ngspice
-decks in `benches/`; `benches/pixel.spice` is the bench pixel.
+decks in `benches/`; `benches/pixel.spice` is the bench pixel. The
+real-number model of the column is `model/column.sv`; `model/check.py`
+fits it at each corner and compares it with the transistors, and
+`model/fpn.py` calibrates it over columns simulated with mismatch. The
+sequencer's self-checking bench is `tests/rtl/seq_bench.sv`, and
+`flow/run.sh` takes the sequencer through the kit's OpenROAD flow.
+
+The datasheet, `doc/datasheet.md`, tells you how to drive the macro, how
+to read the gain bit and correct each column, and what it achieves at each
+corner.
 
 ## Layout
 
@@ -111,7 +120,9 @@ in build/signoff/sakavel/spec/table.md.
 ## Use
 
 Tools: ngspice 45 (with d_cosim and Icarus's libvvp), Icarus Verilog,
-Verilator, Magic, KLayout, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Verilator, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Yosys, Python 3, jq, GNU make, the IHP SG13G2 kit under
+`$PDK_ROOT`, and
 **signoff**, the project's sign-off tool, which this project needs and does
 not contain. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means every failing item is on the list `signoff/pending`.
@@ -129,6 +140,16 @@ Run the tests (every configuration in `signoff/`, then the pending list):
 `make sim BENCH=cds_settle CORNER=slow_cold` runs one bench at one corner.
 `.ci/run` is CI: it installs what it uses and runs `make test`.
 
+Outside CI:
+
+| Command | What it does |
+|---|---|
+| `make seq-bench` | the sequencer's self-checking bench, in Icarus and Verilator |
+| `make flow` | the sequencer through the OpenROAD flow: violations and slack at each corner |
+| `make mc` | 100 fixed-seed mismatch samples at typical: gains, offsets and the threshold, into build/mc |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make plots SPEC=... MC=...` | the datasheet's plots from a whole run's spec folder and `make mc` |
+
 ## Files
 
 - `signoff/sakavel.limits.toml`: the specification's limits, an equal copy of
@@ -138,7 +159,14 @@ Run the tests (every configuration in `signoff/`, then the pending list):
   review finding R8. `signoff/ota.toml` and `signoff/caparray.toml`: the
   drawn cells alone. `signoff/pending`: every figure not yet met and every
   part not yet built, with its reason.
-- `tests/faults/`: planted faults, each a patch that signoff applies to a copy.
+- `tests/faults/`: planted faults, each a patch that signoff applies to a copy:
+  two in circuits (bias_no_start, cap_pins_swapped), one that moves the
+  model's gain (wire_load_on_sum), one in the layout (caparray_slip) and one
+  in the logic (seq_second_miss_lost).
+- `model/`: the column model, its run with the sequencer, model_check and
+  model_fpn. `flow/`: the flow script, its settings and constraints.
+- `doc/datasheet.md`: the datasheet. Its plots are made by `doc/plots.py`
+  and its results tables by `doc/results.py`, both from a run's output.
 - `tests/cases/crossings.toml`: the crossings of the specification's ranges
   (`make crossings`, outside CI); the results are in the design notes.
 - `doc/design-notes.md`: each design failure met, with cause and fix, and

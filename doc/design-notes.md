@@ -350,3 +350,63 @@ Fix: metal5 spines over each net's pins, sensitive nets on the lowest
 tracks; 965 fF, ota_pm 68.6 deg at typical on the extraction (not yet in
 the column benches: ota_loop found no operating point at slow_cold and
 low_bias with the extracted OTA).
+
+## Model (model/column.sv, model/check.py)
+
+**The fitted settling time constant read 730 to 775 ns.** model_blocks took
+tau from the last crossings of the 10 % and 1 % error bands after P2 closes,
+with no end to the window: after count 102 P1 returns OUT_A to VCM and the
+error crosses the bands again, so the measure found those. The model then
+settled only to 92 % by count 101 and model_g8 read 31.2 mV at typical
+(`signoff sim signoff/sakavel.toml model_check --corner typical`, first cut).
+Fix: the window ends at count 100.9, and tau comes from the smaller input of
+each gain, whose settling is least slewed (about 85 to 110 ns at gain 8,
+12 to 20 ns at gain 1). Same run after the fix: 0.97 mV.
+
+**Block runs from an ideal column source missed the whole column by up to
+2.2 mV.** With COL stepped by an ideal source from 1.6 V, the fitted gain-8
+offset differed from the whole column's dark row by 0.9 mV at typical,
+1.3 mV at slow_cold and 1.8 mV at low_bias, and model_g8 read 2.19 mV at
+low_bias (limit 2). The column's real source is a follower on 2 pF, which
+gives way when P2 puts Cin's charge on it and when the comparator's latch
+kicks it; the column's reset level also moves with the corner (1.47 to
+1.63 V). Fix: the block runs read the bench pixel's column, still with
+ideal 1.2 V phases through the real shifters and no sequencer, and take the
+drop as the whole column does (VR at count 29.9, VS at 60.9). low_bias:
+0.28 mV (`signoff sim signoff/sakavel.toml model_check --corner low_bias`).
+
+## Sequencer (rtl/seq.sv) and its flow
+
+**A second request during wake-up was lost (review finding R24).** The
+pending request was one bit, and a new ROW_START was OR-ed into it and into
+MISS: a second ROW_START during wake-up left one request pending and gave no
+MISS, and PD rising with a pending and a new request gave one MISS for two.
+The sequencer before the fix failed 136 checks of seq_bench in Icarus (an
+earlier, shorter request stream). Fix: the sequencer counts the requests it
+drops on each clock; MISS is high one clock for each, and a second one waits
+a clock in an `owe` flag. seq_bench's R24 cases and its scoreboard
+(requests = rows served + MISS pulses over 12,000 seeded clocks) show it:
+0 failures in Icarus and in Verilator (`make seq-bench`).
+
+**seq_bench's random stream first missed a rule.** Its cover counts were
+global, so the three hits of "PD rising with two requests" came from the
+directed cases. Fix: stream-only cover counts, a zero count is a failed
+check, half the PD-low spans short, 12,000 clocks. A race between the
+stimulus and the checker on the same falling edge ordered differently in
+Icarus and Verilator; inputs now change 1 ns after the falling edge.
+
+**What seq_bench cannot see.** Taking DEC from the first synchroniser flop
+instead of the second passes, because the model's DEC settles 20 ns after
+LAT; G1 opening at count 58 and GAIN taken from the old flag behave as the
+design does.
+
+**Reset against the MISS rule.** A request pending, or a second MISS owed,
+when RST_N falls is cleared with no row and no MISS: "no MISS during reset"
+wins over "every ROW_START outside reset is answered". The datasheet says
+so.
+
+**The flow's violations count leaves out the density rules.** The kit's
+minimal KLayout deck reports 15 density and fill items on a block of
+17,230 um2 (13 with the flow's metal fill); density is judged where the
+macro is placed on a chip. flow/run.sh counts detailed routing's DRC errors
+plus the minimal deck's items with density off.

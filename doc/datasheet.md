@@ -1,0 +1,222 @@
+# Sakavel datasheet
+
+Sakavel is one column of a CMOS image sensor readout, delivered as a hard
+macro on IHP SG13G2. It is a correlated-double-sampling (CDS) amplifier
+whose gain adapts to the signal. Before the signal enters the amplifier, a
+comparator reads it on the column line. Below about a tenth of full scale,
+the column uses gain 8; above that, gain 1. The held output is
+
+    OUT = VCM + Vos_G + G (VR - VS)
+
+where VR is the pixel's reset level, VS its signal level and G the gain (8 or
+1). The gain that was used leaves the macro as one bit, GAIN. You tile
+columns into a bank and correct each column's gain and offset digitally, as
+described in section 6. The main figure is input-referred random noise at
+gain 8.
+
+This page tells you what the macro does, how to drive it, and what it
+achieves at each of the five sign-off corners. Every figure names the run
+that produced it.
+
+## 1. How it works
+
+```
+ COL --+--P2--||Cin 8C||--+ SUM
+       |                  +--||Cf 1C||--------------+
+       |                  +--||C7 7C||--G1----------+
+       |                  +----P1-------------------+
+       |      VCM --[+ OTA -]-----------------------+-- OUT_A --SH--||1 pF||-- OUT
+       |                                            +--CL--||2 pF||
+       +--||Cs||-- X  --+
+ VTH/VSS-REF-||Cr||-- X'+--[preamp]--[latch]--[SR]-- DEC --> sequencer --> GAIN
+```
+
+- **Reset (counts 0 to 30).** P1 closes the OTA in unity feedback and shorts
+  Cf and C7. Cin samples the column's reset level VR. At the same time the
+  comparator auto-zeroes with Cs on the column and Cr on VTH.
+- **Reset sampled (counts 30, 31).** P1 opens, then P2 opens. The charge on
+  the summing node SUM is now fixed, and Cin's far plate floats.
+- **Transfer and decision (counts 32 to 60).** The row driver pulses PIX_TX
+  and the column falls by the signal. REF moves Cr's far plate from VTH to
+  VSS, and LAT fires the latch. The comparator thus asks whether the drop is
+  below VTH (100 mV). The decision passes through two flops. If it is gain 8,
+  G1 opens at count 59, leaving only Cf (1C) as feedback. C7's far plate
+  floats and keeps its charge.
+- **Amplify (counts 61 to 101).** P2 closes, and the charge 8C (VR - VS)
+  moves onto the feedback capacitance: Cf at gain 8, Cf + C7 = 8C at gain 1.
+  SH tracks OUT_A for 2 us. During this phase CL (2 pF) is open, so that
+  OUT_A carries the hold capacitor alone.
+- **Hold (count 101).** SH opens and the sample is held on 1 pF. CL then
+  closes, at least 2 ns later at every corner, so every loop that the OTA
+  closes stays loaded. VALID and GAIN rise.
+
+The OTA is a gain-boosted folded cascode with a PMOS input pair and two
+folded-cascode boosters, one with NMOS input and one with PMOS input. Its
+DC gain is over 110 dB. The capacitor array is 16 units of 100 fF MIM in a
+common-centroid grid with a dummy ring. The OTA and the array are drawn and
+simulated from their extracted layouts. The bias is a beta multiplier with
+an rppd resistor, a start-up circuit and a power-down input. The sequencer
+is synthesisable SystemVerilog on the 1.2 V supply. Eight level shifters
+carry its phases up to 3.3 V.
+
+## 2. Pins
+
+| Pin | Direction | Level | What it does |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VDDL | supply | 1.08 to 1.32 V | logic supply; keep it on in power-down |
+| VSS | supply | 0 V | the one ground and substrate tie |
+| COL | in | 0.3 to 1.7 V | column line: VR about 1.5 to 1.6 V, full-scale drop 1.0 V, over-range to 1.3 V |
+| VCM | in | 0.9 V | OTA reference from the bank, shared by all columns |
+| VTH | in | 100 mV | gain-decision reference from the bank |
+| OUT | out | VCM to VCM + 1.05 V | held sample on 1 pF; read it with a high-impedance bus |
+| CLK | in | 1.2 V | 20 MHz clock (one count = 50 ns) |
+| RST_N | in | 1.2 V | reset: asserts asynchronously, releases on the second CLK edge after it rises |
+| PD | in | 1.2 V, synchronous | 1 = power down |
+| ROW_START | in | 1.2 V, synchronous | a one-clock pulse asks for a row |
+| GAIN | out | 1.2 V | 1 = the held sample was taken at gain 8 |
+| VALID | out | 1.2 V | a sample is held |
+| READY | out | 1.2 V | powered, woken and idle |
+| MISS | out | 1.2 V | one-clock pulse: a ROW_START was dropped |
+| PIX_RST, PIX_TX | out | 1.2 V | reset and transfer requests to the row driver |
+
+## 3. Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDDA | 3.0 to 3.6 V |
+| VDDL | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Column source | a source follower with a 5 uA load on about 2 pF |
+| Output load | the 1 pF hold capacitor is inside; OUT drives only a high-impedance bus |
+
+Sign-off runs at five corners. They were chosen for the beta-multiplier
+bias, whose current follows 1 / (mu Cox R^2) and so moves opposite to the
+transistors' speed:
+
+| Corner | Process | VDDA | VDDL | Temperature | Resistors and MIM | Stresses |
+|---|---|---|---|---|---|---|
+| typical | tt | 3.3 V | 1.2 V | 27 C | typical | |
+| slow_cold | ss | 3.0 V | 1.08 V | -20 C | high | lowest gm, highest thresholds |
+| fast_hot | ff | 3.6 V | 1.32 V | 85 C | low | leakage, power-down, noise |
+| low_bias | ff | 3.0 V | 1.08 V | -20 C | R high | least bias current |
+| high_vdsat | ss | 3.0 V | 1.08 V | 85 C | R low | least output headroom |
+
+## 4. Row timing
+
+Counts are CLK periods (50 ns) from the edge that accepts ROW_START. A row
+takes 104 counts (5.2 us). A ROW_START sampled at count 104 starts the next
+row with no gap.
+
+| Count | Edge |
+|---|---|
+| 0 | P1, P2, G1, AZ on; REF off; PIX_RST on; SH off, CL on |
+| 10 | PIX_RST off; the column settles to VR |
+| 30 | P1 off, AZ off: VR held on Cin and Cs |
+| 31 | P2 off: Cin's far plate floats |
+| 32 to 42 | PIX_TX on: the column falls to VS |
+| 50 | REF on |
+| 55 | LAT on |
+| 57, 58 | DEC through two flops |
+| 59 | G1 off if gain 8 |
+| 60 | LAT off, REF off |
+| 61 | P2 on, SH on, CL off: transfer and settling, 2 us |
+| 101 | SH off, then CL on: sample held; VALID and GAIN |
+| 102 | P1, G1, AZ on (idle auto-zero) |
+| 104 | row over; a ROW_START here starts the next row |
+
+```
+count      0    10        30 31 32     42     50   55  59 60 61                    101 102 104
+CLK        |_|~|_|~ ... (20 MHz)
+ROW_START  _|~|_______________________________________________________________________|~|_
+PIX_RST    _|~~~~~|____________________________________________________________________
+P1, AZ     ~~~~~~~~~~~~~~~~~~~|____________________________________________________|~~~~
+P2         ~~~~~~~~~~~~~~~~~~~~~|_________________________________|~~~~~~~~~~~~~~~~~~~~~~~~
+PIX_TX     _______________________|~~~~~~|___________________________________________________
+REF        ______________________________________|~~~~~~~~~|_________________________________
+LAT        ___________________________________________|~~~~|_________________________________
+G1 (gain 8)~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|__________________________|~~~~~~
+SH         ___________________________________________________|~~~~~~~~~~~~~~~~~~~~|________
+VALID      ~~~~(last row)~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|____________________|~~~~~~~~
+```
+
+**Requests.** Every ROW_START outside reset is either served or answered by
+exactly one MISS pulse:
+- while PD is high, it gets a MISS;
+- during wake-up, it is held and served when wake-up ends, and a second one
+  gets a MISS;
+- if PD rises while a request is pending, that request gets a MISS;
+- during a row, it gets a MISS, except at count 104.
+
+Nothing is missed during reset: a request still pending, or a second MISS
+still owed, when RST_N falls is dropped with no row and no MISS. MISS is
+high one clock for each dropped request, so two dropped in one clock give
+two clocks of MISS.
+
+## 5. Power-down and wake-up
+
+PD = 1 powers the macro down. It turns the bias off and pulls every bias
+gate to its off rail. It also closes P1, G1, AZ and CL and opens P2, SH, LAT
+and REF. Any row in progress is abandoned with no VALID. The power-down
+current is a few nA (section 7). Keep VDDL on: with VDDL on, the level
+shifters draw no crowbar current.
+
+Wake-up proceeds as follows:
+1. You drop PD. The first CLK edge that samples it low starts a wake-up of
+   60 counts (3 us). During those counts the bias starts, with P1, G1 and
+   AZ on and P2 and SH off.
+2. At the end of wake-up READY rises. If a ROW_START came during wake-up, or
+   with the edge that sampled PD low, it is served at once, and its count 0
+   is that edge.
+3. The first sample is held 3.0 + 5.05 = 8.05 us after PD is sampled low.
+   This holds even if the hold capacitor starts from 0 V after a long
+   power-down.
+
+```
+PD         ~~~~~~|_____________________________________________
+ROW_START  ______|~|____________________________________________
+bias       off   | starting (<= 0.45 us)  ......
+READY      ______________________________________|~~~~~~~~ (idle after rows)
+           0     count 0 of wake-up        60 = row count 0      + 101: VALID
+```
+
+## 6. Reading the gain bit and correcting
+
+Each held sample comes with GAIN. Take Y from VCM (Y = OUT - VCM). Do not
+take it from ground: the bank's VCM error would otherwise enter the
+correction as an offset. Then correct it with the column's own pair of
+coefficients for the gain used:
+
+    Yc = Y (1 - EG) - EO        EG = dG / G,   EO = the offset coefficient
+
+The input-referred signal is then x = Yc / 8 at GAIN = 1 (gain 8) and
+x = Yc at GAIN = 0 (gain 1). The two ranges overlap near the threshold, so
+a drop of 95 to 110 mV may come out at either gain. Both give the same x
+to within the correction's residue.
+
+To calibrate a column, drive two known inputs x1 and x2 at each gain. Gain 8
+needs inputs below the threshold; gain 1 needs inputs above it. Average F
+frames of each input, to bring the temporal noise (about 100 uV a frame at
+gain 8) well below the residue you want. Then compute, per gain:
+
+    G_meas = (Y2 - Y1) / (x2 - x1)     EG = G_meas / G - 1
+    Vos    = Y1 - G_meas x1            EO = Vos (1 - EG)
+
+After this correction, a column's transfer is G x (1 - EG^2): its gain
+error is second order. What remains across columns is the calibration's own
+noise, divided by the square root of F. model_fpn (section 7) runs this
+calibration in the column model over columns simulated with mismatch.
+
+The real-number model `model/column.sv` (module `column`) does all of this
+in SystemVerilog for Icarus and Verilator. It takes the sequencer's phases,
+settles OUT_A as VCM + Vos_G + G (VR - VS)(1 - exp(-t / tau)), holds at
+SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
+
+## 7. Results
+
+<!-- results: made by doc/results.py; do not edit by hand -->
+<!-- end of results -->
+
+## 8. Layout
+
+PLACEHOLDER_LAYOUT

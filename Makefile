@@ -70,8 +70,10 @@ flow:
 
 # column Monte Carlo, 100 samples at typical
 mc: build
-	@mkdir -p build/mc
-	signoff sim tests/cases/mc.toml model_mc --corner typical --out build/mc/sim | tee build/mc/run.log
+	@rm -rf build/mc; mkdir -p build/mc
+	set -o pipefail; signoff sim tests/cases/mc.toml model_mc --corner typical --samples 0 --out build/mc/sim | tee build/mc/run.log
+	@test -s build/mc/mc.csv && test -s build/mc/summary.txt
+	@grep -q 'run twice: identical' build/mc/summary.txt && ! grep -q failed build/mc/mc.csv
 
 # datasheet plots; matplotlib in a venv under build/
 SPEC ?= build/signoff/sakavel/spec

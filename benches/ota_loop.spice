@@ -48,7 +48,7 @@ Ibn_r ibn_r 0 {ibn}
 Ibp_r ibp_r 0 {ibp}
 Vi_r ob_r oa_r dc 0 ac 1
 Ii_r 0 ob_r dc 0 ac 0
-CL_r  ob_r 0 2p
+CL_r  ob_r 0 1.5p
 CW_r  ob_r 0 20f
 Rp1_r ob_r sum_r 5k
 Cf_r  ob_r sum_r 100f
@@ -64,7 +64,7 @@ Ibn_r0 ibn_r0 0 {ibn}
 Ibp_r0 ibp_r0 0 {ibp}
 Vi_r0 ob_r0 oa_r0 dc 0 ac 1
 Ii_r0 0 ob_r0 dc 0 ac 0
-CL_r0  ob_r0 0 2p
+CL_r0  ob_r0 0 1.5p
 CW_r0  ob_r0 0 20f
 Rp1_r0 ob_r0 sum_r0 5k
 Cin_r0 sum_r0 0 800f
@@ -78,7 +78,7 @@ Ibn_h ibn_h 0 {ibn}
 Ibp_h ibp_h 0 {ibp}
 Vi_h ob_h oa_h dc 0 ac 1
 Ii_h 0 ob_h dc 0 ac 0
-CL_h  ob_h 0 2p
+CL_h  ob_h 0 1.5p
 CW_h  ob_h 0 20f
 Cf_h  ob_h sum_h 100f
 Rg1_h ob_h g7_h 5k

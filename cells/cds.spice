@@ -51,10 +51,10 @@ XMI2P CLP CLN VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMI2N CLP CLN VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * CL: loads every loop while SH is open (R2), band-limits reset noise (R3)
-XMCLN OUT_A CLN CLT VSS  sg13_hv_nmos w=1u l=0.45u ng=1 $ 4 kohm x 2 pF = 8 ns, far faster than the loop
+XMCLN OUT_A CLN CLT VSS  sg13_hv_nmos w=1u l=0.45u ng=1 $ 4 kohm x 1.5 pF = 6 ns, far faster than the loop
 XMCLP OUT_A CLP CLT VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-* 2 pF, not the plan's 1 pF: gain-8 noise 150.6 -> 145.1 uV at fast_hot
-XCL CLT VSS cap_cmim w=36.5u l=36.5u $ 1.5 fF/um2 x 1332 um2 + 40 aF/um x 146 um
+* 1.5 pF: 2 pF cut reset noise, but OUT_A recovered from VDDA in 1.6 us at ss_cold_hi
+XCL CLT VSS cap_cmim w=31.6u l=31.6u $ 1.5 fF/um2 x 999 um2 + 40 aF/um x 126 um
 
 * wire loads until extracted
 CWSUM SUM VSS 50f $ wire load

@@ -136,8 +136,8 @@ sample (design notes, section Blocks built by helpers).
        seq_bench cases at PD fall -1, 0, +1 and +2 clocks, PD rising with a
        request pending, ROW_START at 103 and 104, and RST_N in each phase.
      - column_wake met: 8.05 us at every corner, request served (third whole
-       run). The seq_bench cases were not run because seq_bench is not built
-       (pending key sakavel:spec:seq_bench). See also R24.
+       run). seq_bench met: 0 failed checks in Icarus and in Verilator, every
+       case above included (CI_RUN). See also R24.
    * - R10 Corners missed the bias current's extremes
      - A beta multiplier's current scales as 1/(mu Cox R^2). The lowest
        current is therefore at ff with R high and cold, which no corner
@@ -295,37 +295,45 @@ sample (design notes, section Blocks built by helpers).
        Fitting on the reference's own runs leaves at most 0.1 mV, so the row
        cannot fail (worked through).
      - medium
-     - Open: the model is not built yet. It comes with the issue of the
-       real-number model and the sequencer bench. Plan: parameters fitted
-       from block runs at other inputs, a short whole-column transient as the
-       reference, and rows on the fitted parameters with a fault aimed at
-       one.
-     - model_g8 and the rows on the fitted parameters at five corners, with
-       the model fault caught.
-     - Not built. Pending keys model and sakavel:spec:model_g8.
+     - model/check.py fits the model at each corner from block runs at 25
+       and 100 mV (gain 8) and 200 and 800 mV (gain 1): the column with the
+       bench pixel and ideal 1.2 V phases through the real shifters, no
+       sequencer (benches/model_blocks.spice), and the threshold from
+       cmp_threshold. The reference is a whole-column transient with the
+       sequencer, a dark row and a 50 mV row (benches/model_ref.spice); the
+       model runs on the reference's own VR and VS. Project rows hold the
+       fitted gains within 1 % of 8 and 1 and the threshold within 95 to
+       105 mV. Fault wire_load_on_sum (OUT_A's wire load across Cf in
+       cells/cds.spice) is aimed at model_gain8.
+     - model_check: rows model_g8, model_gain8, model_gain1, model_thr, five
+       corners; fault wire_load_on_sum.
+     - MODEL_RESULT
    * - R23 FPN figure has no columns in CI and is near zero by construction
      - Benches share no results, and 100 columns take about 43 minutes per
        corner. With exact calibration the residue is about 0.2 uV, while a
        bank sees the calibration's own noise (about 105 uV per frame) and
        e VCM (147 uV) (worked through).
      - low
-     - Open, for the same reason as R22. Plan: model_fpn simulates about 16
-       seeded columns per corner and calibrates EG and EO from a stated
-       number of noisy frames at two inputs, with Y taken from VCM.
-     - The fpn row (stretch), printed with its frame count.
-     - Not built. Pending keys fpn and model.
+     - model/fpn.py simulates 16 seeded columns at each corner (cds + sh +
+       bias with mismatch, benches/fpn_column.spice), and the model
+       (model/fpn_tb.sv) calibrates EG and EO per column and gain from 32
+       frames at two known inputs, each frame carrying seeded noise of the
+       corner's noise estimate at 85 C, Y taken from VCM.
+     - model_fpn: row fpn (stretch), printed with fpn_frames and
+       fpn_columns.
+     - FPN_RESULT
    * - R24 Sequencer drops a second request during wake-up
      - A ROW_START as PD falls, then a second at wake-up count 20, gives two
        requests, one row and no MISS. PD rising with a pending request and a
        new one gives one MISS for two. The sequencer as it stands still
        merges them (read from rtl/seq.sv).
      - high
-     - Open: not fixed in the sequencer yet. It comes with the issue of the
-       real-number model and the sequencer bench. Plan: MISS the extra
-       request in wake-up, and a second MISS on PD rising with two.
+     - rtl/seq.sv counts the requests dropped on each clock; MISS is high one
+       clock for each, a second one owed to the next clock. Fault
+       seq_second_miss_lost (the owed MISS never set) is aimed at seq_bench.
      - seq_bench: these cases, plus a scoreboard requests = rows + MISS
-       pulses over a seeded random request stream.
-     - Not built. Pending key sakavel:spec:seq_bench.
+       pulses over 12,000 seeded clocks of random requests.
+     - SEQ_RESULT
    * - Second review, case 1: CL closed on the edge that opened SH
      - CL closed on SHB, which may lead SH's fall by up to 5 ns. The hold cap
        then shared charge with CL: a 50 mV gain-8 row lost 150 mV (cds_hold

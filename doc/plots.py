@@ -23,12 +23,15 @@ DPI = 100
 
 
 def log(spec, bench, where):
-    path = os.path.join(spec, bench, where, "run.log")
-    if not os.path.exists(path):
-        path = os.path.join(spec, bench, where, "command.log")
-    if not os.path.exists(path):
+    folder = os.path.join(spec, bench, where)
+    text = ""
+    for name in ("run.log", "post.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            text += open(path).read()
+    if not text:
         raise SystemExit(f"Error: no log of {bench} at {where} in {spec}")
-    return open(path).read()
+    return text
 
 
 def figure(text, name):
@@ -47,7 +50,7 @@ def save(fig, name):
 
 def transfer(spec):
     # transistor rows of column_job, model lines of model_check, both typical
-    rows = re.findall(r"^row \d+: drop (\S+) mV, out (\S+) V, gain8 bit (\S+)",
+    rows = re.findall(r"^row \d+: drop (\S+) mV, out (\S+) V, gain8 bit ([0-9.]+)",
                       log(spec, "column_job", "typical"), re.M)
     mc = log(spec, "model_check", "typical")
     fit = {k: figure(mc, f"fit_{k}") for k in ("g8", "g1", "vos8_mv", "vos1_mv", "thr_mv")}
@@ -84,7 +87,7 @@ def settling(spec):
             ax.semilogy(ts, es, style, label=f"{corner}, hold cap from {start} V")
     ax.axhline(0.8, color="grey", ls=":", label="0.8 mV")
     ax.axvline(2.0, color="k", ls=":")
-    ax.set_xlim(0, 3)
+    ax.set_xlim(0, 2.2)
     ax.set_ylim(1e-3, 2e3)
     ax.set_xlabel("time after P2 closes (us)")
     ax.set_ylabel("|OUT - final| (mV)")
@@ -99,7 +102,7 @@ def noise(spec):
     fig, ax = plt.subplots(figsize=SIZE)
     width = 0.15
     for i, corner in enumerate(CORNERS):
-        text = log(spec, "cds_noise", corner)
+        text = log(spec, "cds_noise", corner + "_temp_85")
         terms = re.findall(r"^vn_(\w+)_uv = (\S+)", text, re.M)
         got = dict(terms)
         vals = [float(got.get(n, "nan")) for n in names]
@@ -174,7 +177,7 @@ def main():
     mc = None
     if len(sys.argv) > 2:
         with open(sys.argv[2]) as f:
-            mc = list(csv.DictReader(f))
+            mc = [r for r in csv.DictReader(f) if r["status"] == "ok"]
     transfer(spec)
     settling(spec)
     noise(spec)

@@ -98,6 +98,7 @@ deck = "benches/ota_wrong.spice"
 [[bench]]
 name = "ota_loop"
 deck = "benches/ota_loop.spice"
+minutes = 60
 
 [[spec]]
 name = "bias_start"

@@ -16,7 +16,7 @@ and a defined wake-up.
  5 uA load    |         |                  +--||C7 7C||--G1---------+
               |         |                  +----P1------------------+
               |         |      VCM --[+ OTA -]----------------------+-- OUT_A --SH--||1 pF||-- OUT
-              |         |                                           +--CL--||2 pF|| (closed only
+              |         |                                           +--CL--||1.5pF|| (closed only
               |         +--||Cs||-- X  --+                             once SH is fully open)
               |  VTH/VSS-REF-||Cr||-- X' +--[preamp]--[latch]--[SR]-- DEC (1.2 V) --+
               |                                                                     v

@@ -26,7 +26,7 @@ that produced it.
        |                  +--||C7 7C||--G1----------+
        |                  +----P1-------------------+
        |      VCM --[+ OTA -]-----------------------+-- OUT_A --SH--||1 pF||-- OUT
-       |                                            +--CL--||2 pF||
+       |                                            +--CL--||1.5 pF||
        +--||Cs||-- X  --+
  VTH/VSS-REF-||Cr||-- X'+--[preamp]--[latch]--[SR]-- DEC --> sequencer --> GAIN
 ```
@@ -44,7 +44,7 @@ that produced it.
   floats and keeps its charge.
 - **Amplify (counts 61 to 101).** P2 closes, and the charge 8C (VR - VS)
   moves onto the feedback capacitance: Cf at gain 8, Cf + C7 = 8C at gain 1.
-  SH tracks OUT_A for 2 us. During this phase CL (2 pF) is open, so that
+  SH tracks OUT_A for 2 us. During this phase CL (1.5 pF) is open, so that
   OUT_A carries the hold capacitor alone.
 - **Hold (count 101).** SH opens and the sample is held on 1 pF. CL then
   closes, at least 2 ns later at every corner, so every loop that the OTA
@@ -196,8 +196,11 @@ to within the correction's residue.
 
 To calibrate a column, drive two known inputs x1 and x2 at each gain. Gain 8
 needs inputs below the threshold; gain 1 needs inputs above it. Average F
-frames of each input, to bring the temporal noise (about 100 uV a frame at
-gain 8) well below the residue you want. Then compute, per gain:
+frames of each input, to bring the temporal noise well below the residue
+you want: a frame carries about 100 uV at gain 8 and up to about 450 uV at
+gain 1, input-referred. 32 frames leave about 25 uV across columns at gain
+8 and about 70 uV at gain 1; take 64 or more at gain 1. Then compute, per
+gain:
 
     G_meas = (Y2 - Y1) / (x2 - x1)     EG = G_meas / G - 1
     Vos    = Y1 - G_meas x1            EO = Vos (1 - EG)
@@ -214,9 +217,56 @@ SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
 
 ## 7. Results
 
+These are the figures of CI_RUN_NAME. `make test` ran `signoff run` on every
+configuration in `signoff/`. Each row is the specification's limit unless it
+says "project"; the noise is an estimate from .noise that counts each
+sampling event with its own weight.
+
 <!-- results: made by doc/results.py; do not edit by hand -->
 <!-- end of results -->
 
+The model's settling figure is 7 tau of its fitted time constant; the
+transistors' settling also holds the OTA's slew, so the two differ. The
+gain-1 time constant is fitted between the 10 % and 1 % bands of a 0.2 V
+step, which the gain-1 loop does not cross as a single pole; treat it as a
+band fit, not a pole.
+
+Logic, judged once (no analog corner bears on it):
+
+LOGIC_TABLE
+
+### Plots
+
+Made by `doc/plots.py` from the output of CI_RUN_NAME and of `make mc`
+(100 samples at typical, MC_RUN_NAME). Layout pictures by
+`doc/plot_layout.py` from the built GDS.
+
+| | |
+|---|---|
+| ![Transfer at both gains](transfer.png) | ![Gain-8 settling](settling.png) |
+| Transfer at both gains, typical: the whole column's rows (column_job) on the model's lines (model_check). | Gain-8 settling of a 0.8 V step, extracted core, hold cap from either end (cds_settle). |
+| ![Noise terms](noise.png) | ![Threshold histogram](threshold.png) |
+| Gain-8 noise by sampling event at 85 C, five corners (cds_noise, an estimate from .noise). | Threshold over 30 samples a corner (cmp_threshold) and 100 at typical (make mc). |
+| ![Offset and gain spread](spread.png) | |
+| Gain-8 offset (cds_offset, 30 samples; make mc, 100) and gain error of both gains (make mc). | |
+
 ## 8. Layout
 
-PLACEHOLDER_LAYOUT
+The OTA with both boosters and the capacitor array are drawn. Each is a
+short Magic Tcl script that places the kit's device generators:
+`layout/ota.tcl` interdigitates the input pair with dummies, puts the
+mirrors side by side and gives every device a guard ring tied to its bulk;
+`layout/caparray.tcl` draws the 16 units in a common-centroid 4 x 4 grid
+inside a ring of 20 dummies, Cf beside the centre. `make build` writes
+build/gds/ota.gds and build/gds/caparray.gds. Each drawn cell passes its
+own configuration (`signoff/ota.toml`, `signoff/caparray.toml`: KLayout
+DRC, LVS and one row on the block alone), and every column bench simulates
+their extraction. The other blocks are simulated from their schematics.
+
+| OTA with both boosters, 243.9 x 157.2 um | Capacitor array, 72.1 x 72.6 um |
+|---|---|
+| ![OTA layout](ota.png) | ![Capacitor array layout](caparray.png) |
+
+The sequencer goes through the kit's stock OpenROAD flow (`flow/run.sh`,
+slow and fast library corners, 5 % derate): see section 7 for its
+violations and slack.

@@ -318,6 +318,27 @@ them. These were not:
   crossing. It is listed on signoff/pending (crossings:spec:ota_recover)
   and not mended.
 
+**Why ota_recover misses at ss_cold_hi** (analysis, 2026-12-22,
+`signoff sim tests/cases/crossings.toml ota_wrong --corner ss_cold_hi
+--samples 0`: 1.605 us, and the same deck rerun for OUT_A's waveform). With
+OUT_A forced to VDDA, P1 closing puts SUM on OUT_A, so the input pair's
+output side is off and the sinks alone pull OUT_A down, through MC2 (its
+gate GB stays at VDDA, boost_p saturated) into CL (2 pF) and Cin (0.8 pF,
+its far plate on the column). OUT_A falls 3.6 to 0.95 V in 1.2 us, about
+2.2 V/us, so the sinks deliver about 6.5 uA at this crossing (11.5 uA
+typical), and the last 0.4 us is the boosters leaving their rails. The
+cures are more sink current or less capacitance on OUT_A in reset; both
+move the stability, noise and current rows at every corner.
+
+Attempt 1 (landed): CL from 2 pF to 1.5 pF (cells/cds.spice, and the loads
+of ota_loop's reset and hold states). On a copy: ota_recover 1.392 us at
+ss_cold_hi (`signoff sim tests/cases/crossings.toml ota_wrong --corner
+ss_cold_hi --samples 0`), ota_pm 63.3 deg at high_vdsat, the locked
+corners' worst (67.3 deg with 2 pF). The plan asks at least 1 pF; the reset
+noise rises a little (section CDS stage: 2 pF took the gain-8 noise at
+fast_hot from 150.6 to 145.1 uV against the first 1 pF). The figures of the
+next CI run are in the README.
+
 ## Whole macro
 
 **Power-down current over the plan's budget.** column_pd at fast_hot read
@@ -410,3 +431,66 @@ minimal KLayout deck reports 15 density and fill items on a block of
 17,230 um2 (13 with the flow's metal fill); density is judged where the
 macro is placed on a chip. flow/run.sh counts detailed routing's DRC errors
 plus the minimal deck's items with density off.
+
+## Monte Carlo (make mc, outside CI)
+
+`make mc` of 2026-12-22, run on the working tree before commit 9f9e264
+(21 min on 3 processes; model/fpn.py, which model/mc.py imports, was edited
+once more two minutes into the run, and the committed file is that later
+one): 100 fixed-seed samples at
+typical, 0 failed, seed 1 run twice and identical. Gain and offset from two
+inputs a gain (benches/fpn_column.spice, cds + sh + bias with the drawn core
+extracted); threshold from benches/cmp_threshold.spice.
+
+| Figure | Mean | Sigma | Min | Max |
+|---|---|---|---|---|
+| Gain 8, V/V | 8.01039 | 0.01091 | 7.98717 | 8.03898 |
+| Gain-8 offset, mV | -1.296 | 1.499 | -4.998 | 2.114 |
+| Gain 1, V/V | 1.00053 | 0.00058 | 0.99911 | 1.00282 |
+| Gain-1 offset, mV | -0.341 | 1.432 | -4.042 | 2.973 |
+| Threshold, mV | 100.18 | 0.95 | 96.98 | 103.25 |
+
+The histograms are in the datasheet (doc/spread.png, doc/threshold.png).
+The gain-8 offset's sigma, 1.50 mV, agrees with cds_offset's 30 samples
+(1.39 mV in the CI run of 77594bd); the threshold's mean +/- 3 sigma is 97.3
+to 103.0 mV, inside 80 to 120.
+
+## Fixed-pattern noise (model/fpn.py, model_fpn)
+
+**The noise estimate finds no operating point at 27 C.** `signoff sim
+signoff/sakavel.toml cds_noise --corner typical --at temp=27` fails: gmin
+and source stepping fail, ngspice's transient fallback leaves the amplify
+phase in a wrong state, and benches/cds_noise.py refuses it (gain from the
+column 0.0726). The noise row runs only at 85 C, so CI does not meet it; the
+cause is not found. model_fpn runs the estimate at 85 C at each corner's
+process and supply, the worse temperature for noise.
+
+**The first column deck took 90 s a column** (about 9.5 minutes a corner):
+`.tran 2n` also caps the internal step. Fix: 5 ns steps, within 30 uV of a
+1 ns run at OUT, 44 s a column.
+
+**The first gain-1 noise bound counted P2's event at 8/7.** At gain 1 the
+feedback that took P2's charge gives it back, so its weight is 0. Fixed
+before the recorded runs (445 instead of 451 uV at typical).
+
+**Gain 1's residue is over 50 uV with 32 frames.** model_fpn's row judges
+gain 8 (18.9 to 24.9 uV over the five corners, helper runs of 9f9e264's
+files). At gain 1 the same 32 frames leave 67 to 74 uV, on a noise figure
+that overstates gain 1 (the amplify terms keep their gain-8 output level);
+about 64 frames bring it to 50 uV. The datasheet tells you to average more
+frames at gain 1. The model column is linear, so column-to-column bow (INL)
+is not in the figure.
+
+## CI
+
+**ota_loop timed out at slow_cold in the CI run of 9f9e264.** Its operating
+point after the bias transient failed dynamic gmin stepping and was still in
+true gmin stepping when signoff's 30-minute time-out ended the run (at
+fast_hot true gmin stepping completed, in 18 minutes). The CI run of 77594bd
+had met it with the same deck; 9f9e264 adds model_check, model_fpn and the
+faults on them, and the whole run took 67.5 minutes on 8 cores, so the deck
+got less of a core. Tried on that run's deck at slow_cold: gmin stepping
+skipped (source stepping failed), and more source steps (failed). Fix for
+now: the bench may take 60 minutes (`minutes = 60`), in sakavel.toml and in
+the crossings. The deck's thirteen extracted OTA copies want a faster start
+(nodesets from the bias transient); that is open.

@@ -1,7 +1,5 @@
 * fpn_column: one column's gain and offset at both gains
-* Four rows in one transient, so one mismatch draw serves them all:
-* gain 8 at xa8 and xb8, then gain 1 at xa1 and xb1 (model/fpn.py reads
-* them here). Prints fpn_row ROW Y_UV, Y = OUT - VCM after the hold.
+* four rows in one transient: one mismatch draw serves them all
 .include cells/cds.spice
 
 * rows back to back on the plan's counts, after the power-up lead-in

@@ -21,6 +21,9 @@ How to read the results:
   (`make test`, five corners, OTA and array extracted). R14 to R21 quote it
   where it measured the row. Where no run is recorded, the cell says
   so.
+- *CI run of 1e250fc* means `.ci/run` on a clean clone of that commit,
+  with the model, the sequencer bench, the flow and CL at 1.5 pF; R9 and
+  R20 to R24 quote it.
 - You can run the whole table yourself with `make test`. Each run writes every
   row's figure to build/signoff/sakavel/spec/table.md.
 
@@ -137,7 +140,7 @@ sample (design notes, section Blocks built by helpers).
        request pending, ROW_START at 103 and 104, and RST_N in each phase.
      - column_wake met: 8.05 us at every corner, request served (third whole
        run). seq_bench met: 0 failed checks in Icarus and in Verilator, every
-       case above included (CI_RUN). See also R24.
+       case above included (CI run of 1e250fc). See also R24.
    * - R10 Corners missed the bias current's extremes
      - A beta multiplier's current scales as 1/(mu Cox R^2). The lowest
        current is therefore at ff with R high and cold, which no corner
@@ -272,8 +275,10 @@ sample (design notes, section Blocks built by helpers).
        are collected in build/crossings/summary.txt.
      - Run on 2026-12-22 with the drawn core. 43 rows were met. ota_loop
        found no operating point at two crossings; the rshunt fix mended it,
-       and a rerun met both. ota_recover gave 1.60 us at ss_cold_hi, which
-       is listed on the pending list (design notes, section Crossings).
+       and a rerun met both. ota_recover gave 1.60 us at ss_cold_hi with CL
+       at 2 pF; with CL at 1.5 pF it gave 1.39 us there (one-bench run on a
+       copy; design notes, section Crossings). The whole crossings run was
+       not repeated after that change, and it stays on the pending list.
    * - R21 Drawing a cell kills the circuit faults in its schematic
      - Once caparray was drawn, cap_c7_on_cf patched a file no bench
        simulates. g8_block stayed 8.10 and the fault was not caught.
@@ -288,7 +293,9 @@ sample (design notes, section Blocks built by helpers).
      - No faults figure in the design notes. The pending list records
        caparray's own configuration as passing, faults check included,
        without naming the run. CI run of 77594bd: faults 2 of 2 caught in
-       signoff/sakavel.toml, and 1 of 1 in signoff/caparray.toml.
+       signoff/sakavel.toml, and 1 of 1 in signoff/caparray.toml. CI run of
+       9f9e264: 4 of 4 in signoff/sakavel.toml (with wire_load_on_sum and
+       seq_second_miss_lost), 1 of 1 in signoff/caparray.toml.
    * - R22 model_g8 double counts the offset or cannot fail
      - Taking G = 8.10 from cds_settle and adding the zero-input offset again
        counts the offset twice: 5 to 6.5 mV of error at 50 mV against 2 mV.
@@ -307,7 +314,11 @@ sample (design notes, section Blocks built by helpers).
        cells/cds.spice) is aimed at model_gain8.
      - model_check: rows model_g8, model_gain8, model_gain1, model_thr, five
        corners; fault wire_load_on_sum.
-     - MODEL_RESULT
+     - Met at five corners (CI run of 1e250fc): model_g8 0.01 to 0.29 mV
+       (worst low_bias); fitted gain 8 within 0.15 to 0.25 %, gain 1 within
+       0.02 to 0.10 %, threshold 100.09 to 100.44 mV. Fault
+       wire_load_on_sum caught (fitted gain 8 -15.2 % at slow_cold on a
+       copy, model_g8 still met at 0.85 mV, as R22 predicts).
    * - R23 FPN figure has no columns in CI and is near zero by construction
      - Benches share no results, and 100 columns take about 43 minutes per
        corner. With exact calibration the residue is about 0.2 uV, while a
@@ -321,7 +332,10 @@ sample (design notes, section Blocks built by helpers).
        corner's noise estimate at 85 C, Y taken from VCM.
      - model_fpn: row fpn (stretch), printed with fpn_frames and
        fpn_columns.
-     - FPN_RESULT
+     - Met (stretch): 18.7 to 25.6 uV at gain 8 with 32 frames and 16
+       columns (CI run of 1e250fc). At gain 1 the same frames leave 67 to
+       74 uV on a noise bound that overstates gain 1 (helper runs; design
+       notes, section Fixed-pattern noise).
    * - R24 Sequencer drops a second request during wake-up
      - A ROW_START as PD falls, then a second at wake-up count 20, gives two
        requests, one row and no MISS. PD rising with a pending request and a
@@ -333,7 +347,9 @@ sample (design notes, section Blocks built by helpers).
        seq_second_miss_lost (the owed MISS never set) is aimed at seq_bench.
      - seq_bench: these cases, plus a scoreboard requests = rows + MISS
        pulses over 12,000 seeded clocks of random requests.
-     - SEQ_RESULT
+     - Fixed and met: seq_bench 0 failed checks in Icarus and Verilator
+       (CI run of 1e250fc); 136 failures on the sequencer before the fix.
+       Fault seq_second_miss_lost caught (28 failed checks on a copy).
    * - Second review, case 1: CL closed on the edge that opened SH
      - CL closed on SHB, which may lead SH's fall by up to 5 ns. The hold cap
        then shared charge with CL: a 50 mV gain-8 row lost 150 mV (cds_hold

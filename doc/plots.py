@@ -1,9 +1,4 @@
-"""Datasheet plots.
-
-Run after a whole `signoff run signoff/sakavel.toml` (CI's, or your own) and
-`make mc`:  build/venv/bin/python doc/plots.py SPEC_FOLDER [MC_CSV]
-SPEC_FOLDER is the run's build/signoff/sakavel/spec. Writes doc/*.png.
-"""
+"""Datasheet plots."""
 import csv
 import glob
 import math
@@ -172,7 +167,7 @@ def spread(spec, mc):
 
 def main():
     if len(sys.argv) < 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: doc/plots.py SPEC_FOLDER [MC_CSV]")
     spec = sys.argv[1]
     mc = None
     if len(sys.argv) > 2:

@@ -1,11 +1,4 @@
-"""Results tables of the datasheet.
-
-    python3 doc/results.py CI_SPEC "CI_RUN" SCHEMATIC_SPEC "SCHEMATIC_RUN"
-
-CI_SPEC is build/signoff/sakavel/spec of a whole `signoff run`; SCHEMATIC_SPEC
-the spec folder of `signoff sim ... --schematic`. Rewrites the part of
-doc/datasheet.md between its results markers.
-"""
+"""Datasheet results tables."""
 import csv
 import os
 import re
@@ -49,8 +42,18 @@ def values(spec):
     return out
 
 
+# rows whose figure a failed corner kept out of values.csv: read the log
+FROM_LOG = {"ota_pm": ("ota_loop", "pm_deg")}
+SPEC = {}
+
+
 def cell(vals, row, corner, digits):
     v = vals.get((row, corner))
+    if not v and row in FROM_LOG and id(vals) in SPEC:
+        bench, name = FROM_LOG[row]
+        path = os.path.join(SPEC[id(vals)], bench, corner, "run.log")
+        m = re.findall(rf"^{name} = (\S+)", open(path).read(), re.M) if os.path.exists(path) else []
+        return f"{float(m[-1]):.{digits}f}" if m else "timed out"
     if not v:
         return ""
     if len(v) == 2 and row == "threshold":
@@ -72,9 +75,10 @@ def model_rows(spec, corner):
 
 def main():
     if len(sys.argv) != 5:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: doc/results.py CI_SPEC CI_RUN SCHEMATIC_SPEC SCHEMATIC_RUN")
     ci, ci_run, sch, sch_run = sys.argv[1:]
     v, s = values(ci), values(sch)
+    SPEC[id(v)] = ci
     lines = [START, "", f"Every row at every corner: {ci_run}. The OTA and the capacitor array",
              "are simulated from their extracted layouts; the other blocks from their schematics.",
              "", "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",

@@ -64,57 +64,77 @@ in every bench that includes them. The pictures are made by
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 77594bd,
-2026-12-22, which ran `make test` in 30 minutes on 8 cores. The OTA and the
-capacitor array are simulated from their extracted layouts. Every other
-block is simulated from its schematic. The run covers the five locked
+These figures come from `.ci/run` on a clean clone of commit 1e250fc,
+2026-12-22, with an empty HOME. It ran `make test` in 84 minutes on 8 cores.
+The OTA and the capacitor array are simulated from their extracted layouts;
+every other block from its schematic. The run covers the five locked
 corners (typical; slow_cold ss 3.0 V -20 C; fast_hot ff 3.6 V 85 C;
 low_bias ff 3.0 V -20 C R high; high_vdsat ss 3.0 V 85 C R low). The
 verdicts were:
-- `signoff/sakavel.toml`: SIGNOFF OPEN. Every failing item is on
-  `signoff/pending`, and the circuit faults were both caught.
+- `signoff/sakavel.toml`: **SIGNOFF FAIL**. ota_loop did not finish at
+  slow_cold within its 60 minutes (its operating point there takes ngspice's
+  true gmin stepping, about half an hour an analysis), so ota_pm, pm_g8, the
+  booster margins and ota_gain have no slow_cold figure. Those five rows
+  were added to `signoff/pending` after the run, with that reason. A
+  pending row also covers an item that could not run, so with them the
+  same run would read OPEN; it was not rerun. Every other
+  failing item (ipd_drift) was already on the list. Faults: 4 of 4 caught
+  (cap_pins_swapped, bias_no_start, wire_load_on_sum, seq_second_miss_lost).
 - `signoff/ls.toml`, `signoff/ota.toml`, `signoff/caparray.toml`: SIGNOFF
   PASS. The caparray run caught its layout fault.
 
+The run took 84 minutes against CI's aim of 30: column_job, column_wake,
+model_fpn and ota_loop carry most of it (design notes, section CI).
+
 "Worst" is the worst over the corners and samples, at the corner named.
+The datasheet (`doc/datasheet.md`, section 7) has every row at every
+corner, and schematic against extracted against model.
 
 | Row (specification) | Limit | Worst | Where | Simulated |
 |---|---|---|---|---|
 | Gain-decision threshold, mean +/- 3 sigma | 80 to 120 mV | 97.1 to 103.9 mV | fast_hot, 30 samples | schematic |
 | Gain-8 settling, 0.8 mV of a 0.8 V step | <= 2 us | 0.659 us | slow_cold | extracted core |
-| Output offset at gain 8, sigma | <= 4 mV | 1.39 mV | typical, 30 samples | extracted core |
-| Input-referred noise at gain 8, 85 C (an estimate from .noise, each sampling event with its own weight) | <= 150 uV | 102.7 uV | fast_hot | extracted core |
+| Output offset at gain 8, sigma | <= 4 mV | 1.40 mV | typical | extracted core |
+| Input-referred noise at gain 8, 85 C (an estimate from .noise, each sampling event with its own weight) | <= 150 uV | 105.8 uV | fast_hot | extracted core |
 | Wake-up, PD release to a settled first sample | <= 10 us | 8.05 us | typical | extracted core |
 | Active current, VDDA | <= 80 uA | 51.9 uA | typical | extracted core |
-| Power-down current, VDDA | <= 200 nA | 3.03 nA | fast_hot | extracted core |
-| OTA phase margin, least of reset, hold, amplify | >= 60 deg | 67.3 deg | high_vdsat | extracted OTA |
-| Bias start-up | <= 10 us | 0.45 us | low_bias | schematic |
-| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.015 | low_bias | extracted core |
-| Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 1.0009 | fast_hot | extracted core |
-| Whole column: gain-bit errors over the eight rows | 0 | 0 | every corner | extracted core |
-| Sequencer reset test (Icarus) | 0 unknown outputs | 0 | | RTL |
-| Gain-8 INL (stretch) | <= 0.5 mV | 0.079 mV | low_bias | extracted core |
-| Model against transistors, sequencer bench, flow, FPN | | not built yet | see signoff/pending | |
+| Power-down current, VDDA | <= 200 nA | 2.99 nA | fast_hot | extracted core |
+| OTA phase margin, least of reset, hold, amplify | >= 60 deg | 63.3 deg; **slow_cold timed out** | fast_hot | extracted OTA |
+| Bias start-up | starts | 0.45 us | low_bias | schematic |
+| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.0150  | low_bias | extracted core |
+| Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 1.0009  | fast_hot | extracted core |
+| Whole column: gain-bit errors | 0 | 0 | every corner | extracted core |
+| Model against transistors at 50 mV, gain 8 | <= 2 mV | 0.291 mV | low_bias | model, extracted core |
+| Sequencer bench, failed checks | 0 | 0  | | RTL, Icarus and Verilator |
+| Sequencer reset test, unknown outputs | 0 | 0  | | RTL, Icarus |
+| Flow: routing and DRC violations | 0 | 0  | | OpenROAD flow |
+| Flow: worst slack at the slow corner, 5 % derate | >= 0 ns | 0.328 ns | | OpenROAD flow |
+| Flow: worst slack at the fast corner, 5 % derate | >= 0 ns | 0.107 ns | | OpenROAD flow |
+| Gain-8 INL (stretch) | <= 0.5 mV | 0.078 mV | low_bias | extracted core |
+| Residual FPN after correction, gain 8, 32 frames, 16 columns (stretch) | <= 50 uV | 25.6 uV | fast_hot | model over extracted columns |
 
 The same run also judged the project's own rows. These are the worst over
 the five corners:
 
 | Row | Limit | Worst |
 |---|---|---|
-| Gain-8 loop phase margin | >= 60 deg | 90.6 deg |
-| Booster loop phase margins | >= 60 deg | 74.6 deg (NMOS input), 77.1 deg (PMOS input) |
-| OTA DC gain | >= 90 dB | 114.8 dB |
-| Recovery from a forced wrong state | <= 1.5 us | 1.34 us |
-| Largest noise-weight error | <= 0.05 | 0.0028 |
-| Gain-8 ratio error of the extracted array | within 0.3 % | +0.057 % |
-| DEC excursion beyond its rails | <= 0.1 V | 27 mV |
-| Break between SH off and CL on | >= 2 ns | 5.2 ns |
-| Held output against OUT_A | <= 3 mV | 0.87 mV |
-| Worst row error, input-referred | <= 5 mV | 0.84 mV |
-| Power-down current drift | <= 20 % | 71.7 % (slow_cold), **unmet** |
+| Gain-8 loop phase margin | >= 60 deg | 90.6 deg (low_bias); slow_cold timed out |
+| Booster loop phase margins | >= 60 deg | 74.6 deg (NMOS input, fast_hot), 77.1 deg (PMOS input, fast_hot); slow_cold timed out |
+| OTA DC gain | >= 90 dB | 114.8 dB (low_bias); slow_cold timed out |
+| Recovery from a forced wrong state | <= 1.5 us | 1.16 us (low_bias) |
+| Largest noise-weight error | <= 0.05 | 0.0028  (low_bias) |
+| Gain-8 ratio error of the extracted array | within 0.3 % | 0.057 % (fast_hot) |
+| DEC excursion beyond its rails | <= 0.1 V | 0.027 V (slow_cold) |
+| Break between SH off and CL on | >= 2 ns | 5.2 ns (fast_hot) |
+| Held output against OUT_A | <= 3 mV | 0.87 mV (fast_hot) |
+| Worst row error, input-referred | <= 5 mV | 0.83 mV (fast_hot) |
+| Model's fitted gain 8 against 8 | within 1 % | 0.247 % (fast_hot) |
+| Model's fitted gain 1 against 1 | within 1 % | 0.096 % (fast_hot) |
+| Model's threshold | 95 to 105 mV | 100.44 mV (fast_hot) |
+| Power-down current drift | <= 20 % | 69.5 % **unmet** (slow_cold) |
 
 The power-down drift row is unmet after three recorded attempts (see the
-design notes). It is on `signoff/pending`. A run leaves every row's table
+design notes). It and ota_loop's slow_cold rows are on `signoff/pending`. A run leaves every row's table
 in build/signoff/sakavel/spec/table.md.
 
 ## Use

@@ -217,13 +217,110 @@ SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
 
 ## 7. Results
 
-These are the figures of CI_RUN_NAME. `make test` ran `signoff run` on every
+These are the figures of the CI run of 1e250fc (`.ci/run` on a clean clone, 2026-12-22). `make test` ran `signoff run` on every
 configuration in `signoff/`. Each row is the specification's limit unless it
 says "project"; the noise is an estimate from .noise that counts each
 sampling event with its own weight.
 
 <!-- results: made by doc/results.py; do not edit by hand -->
+
+Every row at every corner: the CI run of 1e250fc (.ci/run on a clean clone, 2026-12-22). The OTA and the capacitor array
+are simulated from their extracted layouts; the other blocks from their schematics.
+
+| Row | Limit | Unit | typical | slow_cold | fast_hot | low_bias | high_vdsat |
+|---|---|---|---|---|---|---|---|
+| Gain-decision threshold, mean +/- 3 sigma (30 samples) | 80 to 120 | mV | 97.4 to 103.1 | 97.6 to 102.6 | 97.1 to 103.9 | 97.4 to 102.9 | 97.6 to 102.6 |
+| Gain-8 settling to 0.8 mV of a 0.8 V step | <= 2 | us | 0.591 | 0.659 | 0.483 | 0.620 | 0.632 |
+| Gain-8 output offset, sigma (30 samples) | <= 4 | mV | 1.40 |  |  |  |  |
+| Input-referred noise at gain 8, 85 C (estimate) | <= 150 | uV | 99.8 | 77.4 | 105.8 | 94.7 | 94.7 |
+| Wake-up to a settled first sample | <= 10 | us | 8.05 | 8.05 | 8.05 | 8.05 | 8.05 |
+| Active current, VDDA | <= 80 | uA | 51.9 |  |  |  |  |
+| Power-down current, VDDA | <= 200 | nA |  |  | 2.99 |  |  |
+| OTA phase margin, least loop state | >= 60 | deg | 64.4 | timed out | 63.3 | 65.2 | 63.3 |
+| Bias start-up | starts | us | 0.37 | 0.39 | 0.29 | 0.45 | 0.37 |
+| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0103 | 8.0109 | 8.0104 | 8.0150 | 8.0085 |
+| Whole column, gain at 500 mV | 0.95 to 1.05 | V/V | 1.0004 | 0.9997 | 1.0009 | 0.9999 | 0.9999 |
+| Whole column, gain-bit errors | 0 |  | 0 | 0 | 0 | 0 | 0 |
+| Model against transistors at 50 mV | <= 2 | mV | 0.01 | 0.11 | 0.12 | 0.29 | 0.09 |
+| Gain-8 INL, 0 to 0.8 V (stretch) | <= 0.5 | mV | 0.051 | 0.034 | 0.063 | 0.078 | 0.029 |
+| Residual column FPN after correction (stretch) | <= 50 | uV | 24.2 | 18.7 | 25.6 | 22.9 | 22.9 |
+| Worst row error, input-referred (project) | <= 5 | mV | 0.55 | 0.35 | 0.83 | 0.41 | 0.38 |
+| Power-down current drift (project) | <= 20 | % | 43.9 | 69.5 | 2.6 | 38.5 | 35.8 |
+
+Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the working tree before 9f9e264, with CL still 2 pF (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
+Extracted and model: the CI run of 1e250fc (.ci/run on a clean clone, 2026-12-22). Model figures are the real-number model's, with
+the parameters that model_check fitted at that corner.
+
+**typical**
+
+| Figure | Schematic | Extracted | Model |
+|---|---|---|---|
+| Gain-8 settling, us | 0.519 | 0.591 | 0.704 (7 tau) |
+| OTA phase margin, deg |  | 64.4 | |
+| Noise at gain 8, 85 C, uV | 99.5 | 99.8 | |
+| OUT at a 50 mV row, V | 1.29753 | 1.29794 | 1.29795 |
+| Gain 8, V/V | | 8.0103 | 8.0166 |
+| Gain 1, V/V | | 1.0004 | 1.0006 |
+| Threshold, mV | | | 100.21 |
+
+**slow_cold**
+
+| Figure | Schematic | Extracted | Model |
+|---|---|---|---|
+| Gain-8 settling, us | 0.588 | 0.659 | 0.787 (7 tau) |
+| OTA phase margin, deg |  | timed out | |
+| Noise at gain 8, 85 C, uV | 94.3 | 77.4 | |
+| OUT at a 50 mV row, V | 1.30242 | 1.30189 | 1.30178 |
+| Gain 8, V/V | | 8.0109 | 8.0120 |
+| Gain 1, V/V | | 0.9997 | 1.0003 |
+| Threshold, mV | | | 100.09 |
+
+**fast_hot**
+
+| Figure | Schematic | Extracted | Model |
+|---|---|---|---|
+| Gain-8 settling, us | 0.417 | 0.483 | 0.627 (7 tau) |
+| OTA phase margin, deg |  | 63.3 | |
+| Noise at gain 8, 85 C, uV | 105.9 | 105.8 | |
+| OUT at a 50 mV row, V | 1.29210 | 1.29346 | 1.29358 |
+| Gain 8, V/V | | 8.0104 | 8.0198 |
+| Gain 1, V/V | | 1.0009 | 1.0010 |
+| Threshold, mV | | | 100.44 |
+
+**low_bias**
+
+| Figure | Schematic | Extracted | Model |
+|---|---|---|---|
+| Gain-8 settling, us | 0.548 | 0.620 | 0.773 (7 tau) |
+| OTA phase margin, deg |  | 65.2 | |
+| Noise at gain 8, 85 C, uV | 94.2 | 94.7 | |
+| OUT at a 50 mV row, V | 1.30159 | 1.30176 | 1.30147 |
+| Gain 8, V/V | | 8.0150 | 8.0130 |
+| Gain 1, V/V | | 0.9999 | 1.0005 |
+| Threshold, mV | | | 100.15 |
+
+**high_vdsat**
+
+| Figure | Schematic | Extracted | Model |
+|---|---|---|---|
+| Gain-8 settling, us | 0.565 | 0.632 | 0.769 (7 tau) |
+| OTA phase margin, deg |  | 63.3 | |
+| Noise at gain 8, 85 C, uV | 94.4 | 94.7 | |
+| OUT at a 50 mV row, V | 1.29948 | 1.29927 | 1.29936 |
+| Gain 8, V/V | | 8.0085 | 8.0153 |
+| Gain 1, V/V | | 0.9999 | 1.0002 |
+| Threshold, mV | | | 100.09 |
+
 <!-- end of results -->
+
+Two figures need a word. At slow_cold, ota_loop did not finish within its
+60 minutes: its operating point is found only by ngspice's true gmin
+stepping, about half an hour an analysis, so the OTA's phase margin, the
+booster margins and the DC gain have no slow_cold figure in this run (the
+CI run of 77594bd, with CL at 2 pF, had them all met). At slow_cold the
+noise run converged only through ngspice's transient fallback (signoff's
+note); its 77 uV sits well below the other corners, so take fast_hot's
+105.8 uV as the worst case.
 
 The model's settling figure is 7 tau of its fitted time constant; the
 transistors' settling also holds the OTA's slew, so the two differ. The
@@ -233,12 +330,23 @@ band fit, not a pole.
 
 Logic, judged once (no analog corner bears on it):
 
-LOGIC_TABLE
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| Sequencer bench, failed checks (Icarus and Verilator) | 0 | 0 | seq_bench: R4, R9 and R24 cases, a scoreboard over 12,000 seeded clocks |
+| Reset test, unknown outputs (Icarus) | 0 | 0 | seq_reset |
+| Flow: routing and DRC violations | 0 | 0 | seq_flow (`flow/run.sh`): detailed routing plus the kit's minimal KLayout deck, density rules off |
+| Flow: worst slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 0.328 ns | seq_flow, setup and hold |
+| Flow: worst slack, fast corner (1.32 V, -40 C), 5 % derate | >= 0 ns | 0.107 ns | seq_flow, setup and hold |
+
+At both corners the worst path is a hold check on an output against its
+0 ns minimum budget (flow/constraint.sdc); setup has about 37 ns of slack at
+20 MHz. The sequencer takes about 300 cells and 4,200 um2 of cell area
+(helper run of `flow/run.sh` before 9f9e264).
 
 ### Plots
 
-Made by `doc/plots.py` from the output of CI_RUN_NAME and of `make mc`
-(100 samples at typical, MC_RUN_NAME). Layout pictures by
+Made by `doc/plots.py` from the output of the CI run of 1e250fc (`.ci/run` on a clean clone, 2026-12-22) and of `make mc`
+(100 samples at typical, `make mc` of 2026-12-22 on the working tree before 9f9e264, with CL still 2 pF). Layout pictures by
 `doc/plot_layout.py` from the built GDS.
 
 | | |

@@ -483,14 +483,29 @@ is not in the figure.
 
 ## CI
 
-**ota_loop timed out at slow_cold in the CI run of 9f9e264.** Its operating
-point after the bias transient failed dynamic gmin stepping and was still in
-true gmin stepping when signoff's 30-minute time-out ended the run (at
-fast_hot true gmin stepping completed, in 18 minutes). The CI run of 77594bd
-had met it with the same deck; 9f9e264 adds model_check, model_fpn and the
-faults on them, and the whole run took 67.5 minutes on 8 cores, so the deck
-got less of a core. Tried on that run's deck at slow_cold: gmin stepping
-skipped (source stepping failed), and more source steps (failed). Fix for
-now: the bench may take 60 minutes (`minutes = 60`), in sakavel.toml and in
-the crossings. The deck's thirteen extracted OTA copies want a faster start
-(nodesets from the bias transient); that is open.
+**ota_loop times out at slow_cold.** In the CI run of 9f9e264 its operating
+point after the bias transient failed dynamic gmin stepping and was still
+in true gmin stepping when signoff's 30-minute time-out ended the run (at
+fast_hot true gmin stepping completed, the run taking 18 minutes). The CI
+run of 77594bd had met it with the same deck; 9f9e264 adds model_check,
+model_fpn and the faults on them, the whole run took 67.5 minutes on 8
+cores, and the deck got less of a core. Attempt: the bench may take 60
+minutes (`minutes = 60`, in sakavel.toml and the crossings). In the CI run
+of 1e250fc the first operating point took about 35 minutes, and each of the
+two AC analyses solves it again from the same nodesets, so the run passed
+60 minutes too. Tried on that deck at slow_cold, by hand: gmin stepping
+skipped (source stepping failed), more source steps (failed), no nodesets
+at all (gmin and source stepping failed), KLU (stopped unfinished). The rows
+of ota_loop have no slow_cold figure and are on signoff/pending. The deck
+wants a start that does not depend on typical nodesets, for example one
+AC run with both injections on twin copies, or nodesets taken from the
+bias transient.
+
+**CI takes 84 minutes, not 30.** The CI run of 1e250fc took 84 minutes on 8
+cores (the run of 9f9e264, 67.5). Single runs under that load: column_job
+15 to 17.5 minutes a corner, column_wake 8.5, model_fpn about 8 (three
+simulators each), cds_inl 5.5 to 8, model_check about 5 (two simulators),
+ota_loop 5 to 18 and over 60 at slow_cold, then 11.5 minutes of faults.
+Open: the CPU the column benches and the two model benches ask for has to
+come down (fewer rows in one transient, model_check's block runs sharing
+one transient) before CI can meet its aim.

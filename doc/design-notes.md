@@ -337,7 +337,12 @@ ss_cold_hi --samples 0`), ota_pm 63.3 deg at high_vdsat, the locked
 corners' worst (67.3 deg with 2 pF). The plan asks at least 1 pF; the reset
 noise rises a little (section CDS stage: 2 pF took the gain-8 noise at
 fast_hot from 150.6 to 145.1 uV against the first 1 pF). The figures of the
-next CI run are in the README.
+next CI run are in the README. With 7714917's tree, `signoff sim
+tests/cases/crossings.toml ota_wrong --corner
+ss_cold_hi,ff_hot_lo,ss_rc_fast,ff_rc_slow --samples 0` met ota_recover at
+all four crossings: 1.392, 0.636, 0.726 and 1.218 us. ota_loop at the
+crossings after the change: ss_rc_fast 61.9 deg and 119.9 dB on a copy;
+ss_cold_hi did not finish in 30 minutes; the other two were not run.
 
 ## Whole macro
 

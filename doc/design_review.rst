@@ -87,9 +87,9 @@ sample (design notes, section Blocks built by helpers).
        (rtl/seq.sv, cells/cmp.spice).
      - column_job, eight rows in one transient: row job_bits. Also a
        seq_bench assertion that REF is low whenever AZ is high.
-     - column_job met: 0 bit errors at every corner (third whole run). The
-       seq_bench assertion was not run because seq_bench is not built
-       (pending key sakavel:spec:seq_bench).
+     - column_job met: 0 bit errors at every corner (third whole run and
+       the CI run of 1e250fc). The seq_bench assertion held: 0 failed checks
+       in Icarus and Verilator (CI run of 1e250fc).
    * - R5 Decision sampled early; a late decision kept the last row's bit
      - Only 35 ns were left against a 100 ns budget. The SR latch still held
        the last row's gain 8, so a 500 mV row clipped at gain 8 and GAIN said

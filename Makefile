@@ -9,7 +9,7 @@ RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
-.PHONY: build sim test lint seq-reset seq-bench flow mc plots crossings clean
+.PHONY: build sim test lint seq-reset seq-bench flow mc fpn-known plots crossings clean
 
 build: build/rtl/seq_cosim.vvp $(LAYOUTS)
 
@@ -74,6 +74,16 @@ mc: build
 	set -o pipefail; signoff sim tests/cases/mc.toml model_mc --corner typical --samples 0 --out build/mc/sim | tee build/mc/run.log
 	@test -s build/mc/mc.csv && test -s build/mc/summary.txt
 	@grep -q 'run twice: identical' build/mc/summary.txt && ! grep -q failed build/mc/mc.csv
+
+# calibration with no noise: gain 8 +1 %, 5 mV; gain 1 -1 %, -4 mV
+fpn-known:
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o build/rtl/fpn_known.vvp -Pfpn_tb.G8=8.08 -Pfpn_tb.VOS8=0.005 \
+	  -Pfpn_tb.G1=0.99 -Pfpn_tb.VOS1=-0.004 -Pfpn_tb.F=4 rtl/seq.sv model/column.sv model/fpn_tb.sv
+	vvp -n build/rtl/fpn_known.vvp | tee build/rtl/fpn_known.log
+	@awk '/^fpn_eval/ { n++; r = $$4 + 0; c = $$5 + 0; \
+	  if (r < 0) r = -r; if (c < 0) c = -c; if (r < 5e-4 || c > 1e-9) bad++ } \
+	  END { if (n != 10 || bad) { print "fpn-known: failed"; exit 1 } print "fpn-known: 10 rows corrected to 1 nV" }' build/rtl/fpn_known.log
 
 # datasheet plots; matplotlib in a venv under build/
 SPEC ?= build/signoff/sakavel/spec

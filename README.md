@@ -167,6 +167,7 @@ Outside CI:
 | `make seq-bench` | the sequencer's self-checking bench, in Icarus and Verilator |
 | `make flow` | the sequencer through the OpenROAD flow: violations and slack at each corner |
 | `make mc` | 100 fixed-seed mismatch samples at typical: gains, offsets and the threshold, into build/mc |
+| `make fpn-known` | the bank calibration in the model on a column with a known answer and no noise |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make plots SPEC=... MC=...` | the datasheet's plots from a whole run's spec folder and `make mc` |
 

@@ -52,7 +52,8 @@ that produced it.
 
 The OTA is a gain-boosted folded cascode with a PMOS input pair and two
 folded-cascode boosters, one with NMOS input and one with PMOS input. Its
-DC gain is over 110 dB. The capacitor array is 16 units of 100 fF MIM in a
+DC gain is 114.8 dB at worst over OUT 0.8 to 2.1 V (ota_loop, CI run of
+1e250fc; no slow_cold figure, see section 7). The capacitor array is 16 units of 100 fF MIM in a
 common-centroid grid with a dummy ring. The OTA and the array are drawn and
 simulated from their extracted layouts. The bias is a beta multiplier with
 an rppd resistor, a start-up circuit and a power-down input. The sequencer
@@ -168,14 +169,15 @@ Wake-up proceeds as follows:
 2. At the end of wake-up READY rises. If a ROW_START came during wake-up, or
    with the edge that sampled PD low, it is served at once, and its count 0
    is that edge.
-3. The first sample is held 3.0 + 5.05 = 8.05 us after PD is sampled low.
-   This holds even if the hold capacitor starts from 0 V after a long
+3. The first sample is held 3.0 + 5.05 = 8.05 us after PD is sampled low
+   (column_wake, 8.05 us at every corner in the CI run of 1e250fc). This
+   holds even if the hold capacitor starts from 0 V after a long
    power-down.
 
 ```
 PD         ~~~~~~|_____________________________________________
 ROW_START  ______|~|____________________________________________
-bias       off   | starting (<= 0.45 us)  ......
+bias       off   | starting (<= 0.45 us, bias_start)  ......
 READY      ______________________________________|~~~~~~~~ (idle after rows)
            0     count 0 of wake-up        60 = row count 0      + 101: VALID
 ```
@@ -197,18 +199,23 @@ to within the correction's residue.
 To calibrate a column, drive two known inputs x1 and x2 at each gain. Gain 8
 needs inputs below the threshold; gain 1 needs inputs above it. Average F
 frames of each input, to bring the temporal noise well below the residue
-you want: a frame carries about 100 uV at gain 8 and up to about 450 uV at
-gain 1, input-referred. 32 frames leave about 25 uV across columns at gain
-8 and about 70 uV at gain 1; take 64 or more at gain 1. Then compute, per
+you want: a frame carries 77 to 106 uV at gain 8 and up to 471 uV at gain
+1, input-referred (the gain-1 figure is a bound). 32 frames leave 18.7 to
+25.6 uV across columns at gain 8 and 66.9 to 74.4 uV at gain 1 (model_fpn,
+CI run of 1e250fc); take 64 or more at gain 1. Then compute, per
 gain:
 
-    G_meas = (Y2 - Y1) / (x2 - x1)     EG = G_meas / G - 1
+    G_meas = (Y2 - Y1) / (x2 - x1)     EG = (G_meas - G) / G_meas
     Vos    = Y1 - G_meas x1            EO = Vos (1 - EG)
 
-After this correction, a column's transfer is G x (1 - EG^2): its gain
-error is second order. What remains across columns is the calibration's own
-noise, divided by the square root of F. model_fpn (section 7) runs this
-calibration in the column model over columns simulated with mismatch.
+After this correction a column's transfer is exactly G x: Y (1 - EG) is
+G_meas x (G / G_meas) + Vos (1 - EG), and EO takes the second term off. If
+you take dG over the nominal G instead (EG = G_meas / G - 1), a residue of
+G EG^2 x stays, second order. What remains across columns is the
+calibration's own noise, divided by the square root of F. model_fpn
+(section 7) runs this calibration in the column model over columns
+simulated with mismatch; `make fpn-known` checks it with no noise on a
+column whose answer is known.
 
 The real-number model `model/column.sv` (module `column`) does all of this
 in SystemVerilog for Icarus and Verilator. It takes the sequencer's phases,

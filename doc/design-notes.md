@@ -389,6 +389,20 @@ Fix: the window ends at count 100.9, and tau comes from the smaller input of
 each gain, whose settling is least slewed (about 85 to 110 ns at gain 8,
 12 to 20 ns at gain 1). Same run after the fix: 0.97 mV.
 
+**model_check's first run lost the kit's models.** It wrote its own
+.spiceinit (num_threads only) into its run folder, which took the place of
+the one signoff provides through SPICE_USERINIT_DIR, so the PSP models were
+not loaded ("Unknown model type psp103va") and every deck failed. Fix: the
+script writes no start-up file and fails if SPICE_USERINIT_DIR is unset.
+Listing boost_n and boost_p among its cells also put their schematics beside
+the extracted OTA; the bench lists ota and caparray only, as the probe of
+signoff's command environment showed.
+
+**ota_loop has no schematic run.** Its nodesets name the extracted OTA's nets
+(x1.xbp_f1 and so on), and `signoff sim ... ota_loop --schematic` stops on a
+.nodeset syntax error at every corner. The datasheet's schematic column
+therefore has no phase margin; open.
+
 **Block runs from an ideal column source missed the whole column by up to
 2.2 mV.** With COL stepped by an ideal source from 1.6 V, the fitted gain-8
 offset differed from the whole column's dark row by 0.9 mV at typical,
@@ -477,6 +491,16 @@ process and supply, the worse temperature for noise.
 **The first gain-1 noise bound counted P2's event at 8/7.** At gain 1 the
 feedback that took P2's charge gives it back, so its weight is 0. Fixed
 before the recorded runs (445 instead of 451 uV at typical).
+
+**The calibration had no test with a known answer.** model_fpn's figure is
+the calibration's noise residue, so a wrong correction formula would hide
+in it. `make fpn-known` (2026-12-23) runs model/fpn_tb.sv with no noise on
+a column with gain 8 at +1 % and 5 mV of offset, gain 1 at -1 % and -4 mV:
+the raw input-referred error is 0.63 to 1.53 mV at gain 8 and -5.2 to
+-12.0 mV at gain 1, and the corrected one is below 1 nV at all ten inputs.
+The model takes EG = (G_meas - G) / G_meas, which makes the correction
+exact; the datasheet said EG = G_meas / G - 1, which leaves G EG^2 x, and
+now gives the model's form.
 
 **Gain 1's residue is over 50 uV with 32 frames.** model_fpn's row judges
 gain 8 (18.9 to 24.9 uV over the five corners, helper runs of 9f9e264's

@@ -2,7 +2,8 @@
 import os
 import re
 import subprocess
-import sys
+
+from decks import compose, fail, leaf_cells
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
@@ -13,41 +14,9 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 G8_NOM, G1_NOM = 8.0, 1.0
 
 
-def fail(msg):
-    print(f"Error: {msg}")
-    sys.exit(1)
-
-
-def leaf_cells():
-    with open(NETLIST) as f:
-        return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", f.read(), re.M | re.I)}
-
-
-def flatten(path, leaves, out):
-    # inline the project's includes; the leaf cells come from the netlist
-    with open(os.path.join(ROOT, path)) as f:
-        for line in f:
-            m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-            if m and not os.path.isabs(m.group(1)):
-                inc = m.group(1)
-                name = os.path.splitext(os.path.basename(inc))[0].lower()
-                if inc.startswith("cells/") and name in leaves:
-                    continue
-                flatten(inc, leaves, out)
-            else:
-                out.append(line.replace("$ROOT", ROOT))
-
-
 def deck(bench, leaves):
-    body = []
-    flatten(bench, leaves, body)
     name = os.path.splitext(os.path.basename(bench))[0]
-    sp = os.path.join(RUN, name + ".sp")
-    with open(sp, "w") as f:
-        f.write(f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}\n")
-        f.write(f".include {HEADER}\n.include {NETLIST}\n")
-        f.writelines(body[1:])  # drop the bench's title line
-    return name, sp
+    return name, compose(RUN, name, bench, HEADER, NETLIST, leaves)
 
 
 def start(name, sp):
@@ -69,7 +38,7 @@ def main():
     # signoff's start-up file: the kit's models, one thread
     if not os.environ.get("SPICE_USERINIT_DIR"):
         fail("no SPICE_USERINIT_DIR: run under signoff")
-    leaves = leaf_cells()
+    leaves = leaf_cells(NETLIST)
     # run the reference beside the block runs: two simulators, one thread each
     ref = start(*deck("benches/model_ref.spice", leaves))
     thr_name, thr_sp = deck("benches/cmp_threshold.spice", leaves)

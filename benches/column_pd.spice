@@ -16,7 +16,8 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
 .options method=gear reltol=1e-4
 .save i(vdda) v(out)
-.tran 2n {tpd+23u} uic
+* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+.tran 2n {tpd+23u} 0 10n uic
 .control
 run
 * PD at edge 190 (9.5 us): 5 to 8 us and 20 to 23 us after it (R15)

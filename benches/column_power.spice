@@ -17,7 +17,8 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
 .options method=gear reltol=1e-4
 .save i(vdda) v(out)
-.tran 1n {t0+2*tr} uic
+* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+.tran 1n {t0+2*tr} 0 10n uic
 .control
 run
 * the second row, 500 mV: edges 86 + 104 to 86 + 208

@@ -21,7 +21,8 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.050 load=1
 .ic v(out)=0
 .options method=gear reltol=1e-4
 .save v(out) v(gain) v(valid) v(col)
-.tran 1n {t0+3*tr} uic
+* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+.tran 1n {t0+3*tr} 0 10n uic
 
 .control
 run

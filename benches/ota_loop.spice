@@ -295,6 +295,10 @@ alterparam ibo = $iov
 alterparam ibn = $inv
 alterparam ibp = $ipv
 reset
+* go from a failed first iteration straight to a transient from zero: at
+* slow_cold gmin stepping took over 30 minutes an analysis; 20 ms settles
+* the 1 Gohm paths, and each ac below solves its point the same way
+optran 1 0 0 50u 20m 0
 op
 * check the copies sit where they were set
 let vout_r = v(ob_r)

@@ -530,6 +530,17 @@ wants a start that does not depend on typical nodesets, for example one
 AC run with both injections on twin copies, or nodesets taken from the
 bias transient.
 
+Fix: the deck runs `optran 1 0 0 50u 20m 0` before its `op`. A first
+Newton iteration from the nodesets that fails now goes straight to a
+transient from zero with the supplies on, and 20 ms settles the 1 Gohm
+paths (about 1.6 ms each); the two ac analyses solve their point the same
+way. `signoff sim ... ota_loop --corner slow_cold` took 7.5 minutes: pm_deg
+65.2, pm_g8 90.6, boost_p 79.8, boost_n 77.5 deg, gain 115.8 dB, and the
+operating point agrees with the one true gmin stepping found in the CI run
+of 1e250fc (2.1 V copy 2.118899 V against 2.118913 V, the same OTA
+current). At typical the first iteration converges and nothing changes
+(3.6 minutes, the CI run's figures to the last digit).
+
 **CI takes 84 minutes, not 30.** The CI run of 1e250fc took 84 minutes on 8
 cores (the run of 9f9e264, 67.5). Single runs under that load: column_job
 15 to 17.5 minutes a corner, column_wake 8.5, model_fpn about 8 (three

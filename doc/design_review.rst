@@ -278,8 +278,9 @@ sample (design notes, section Blocks built by helpers).
        and a rerun met both. ota_recover gave 1.60 us at ss_cold_hi with CL
        at 2 pF; with CL at 1.5 pF it gave 1.39 us there (one-bench run on a
        copy), and 0.64 to 1.39 us at all four crossings with 7714917's tree.
-       ota_loop at the crossings was not rerun in full after that change;
-       its rows are on the pending list (design notes, section Crossings).
+       The whole of `make crossings` with 83cf362's tree met all 48 rows:
+       ota_pm 61.9 deg at worst (ss_rc_fast), ota_gain 114.1 dB (design
+       notes, section Crossings).
    * - R21 Drawing a cell kills the circuit faults in its schematic
      - Once caparray was drawn, cap_c7_on_cf patched a file no bench
        simulates. g8_block stayed 8.10 and the fault was not caught.

@@ -344,6 +344,14 @@ all four crossings: 1.392, 0.636, 0.726 and 1.218 us. ota_loop at the
 crossings after the change: ss_rc_fast 61.9 deg and 119.9 dB on a copy;
 ss_cold_hi did not finish in 30 minutes; the other two were not run.
 
+`make crossings` with the tree of 83cf362 (ota_loop's transient start, CL
+1.5 pF), 2026-12-23: all 48 rows met at the four crossings, exit 0. The
+worst of each changed row: ota_pm 61.9 deg (ss_rc_fast; 64.9 ss_cold_hi,
+63.6 ff_hot_lo, 66.5 ff_rc_slow), ota_gain 114.1 dB (ss_cold_hi),
+ota_recover 1.392 us (ss_cold_hi), settle_g8 0.710 us (ff_rc_slow),
+sh_pedestal 0.759 mV (ss_rc_fast). build/crossings/summary.txt holds the
+48 rows.
+
 ## Whole macro
 
 **Power-down current over the plan's budget.** column_pd at fast_hot read

@@ -22,8 +22,10 @@ How to read the results:
   where it measured the row. Where no run is recorded, the cell says
   so.
 - *CI run of 1e250fc* means `.ci/run` on a clean clone of that commit,
-  with the model, the sequencer bench, the flow and CL at 1.5 pF; R9 and
-  R20 to R24 quote it.
+  with the model, the sequencer bench, the flow and CL at 1.5 pF.
+- *CI run of 43a7b7a* means the same on that later commit, the first with
+  every row measured at every corner (ota_loop's transient start); R4, R9
+  and R22 to R24 quote it.
 - You can run the whole table yourself with `make test`. Each run writes every
   row's figure to build/signoff/sakavel/spec/table.md.
 
@@ -62,12 +64,14 @@ sample (design notes, section Blocks built by helpers).
        ringing frozen when G1 opens reaches the gain-8 output seven-fold
        (worked through).
      - high
-     - CL on OUT_A whenever SH is open: at least 1 pF, 2 pF since the noise
-       attempts (cells/cds.spice).
+     - CL on OUT_A whenever SH is open: at least 1 pF; 2 pF for the noise
+       attempts, 1.5 pF since the first attempt at ota_recover
+       (cells/cds.spice).
      - ota_loop, least PM over reset, hold and amplify: row ota_pm. Gain 8
        apart: row pm_g8.
      - Met: 71.8 deg (low_bias). Gain 8: 91.3 deg (third whole run). With the
-       bias cell's currents: see R18.
+       bias cell's currents: see R18. With CL at 1.5 pF, 63.3 deg at worst
+       (fast_hot), gain 8 90.6 deg (slow_cold), CI run of 43a7b7a.
    * - R3 Noise excess factor unrealistic, white noise counted twice
      - The excess factor of a folded cascode is about 2.3, not 1.4, so the
        reset term grew to 126 uV and the total to 138 uV. Applying the CDS
@@ -88,8 +92,8 @@ sample (design notes, section Blocks built by helpers).
      - column_job, eight rows in one transient: row job_bits. Also a
        seq_bench assertion that REF is low whenever AZ is high.
      - column_job met: 0 bit errors at every corner (third whole run and
-       the CI run of 1e250fc). The seq_bench assertion held: 0 failed checks
-       in Icarus and Verilator (CI run of 1e250fc).
+       the CI run of 43a7b7a). The seq_bench assertion held: 0 failed checks
+       in Icarus and Verilator (CI run of 43a7b7a).
    * - R5 Decision sampled early; a late decision kept the last row's bit
      - Only 35 ns were left against a 100 ns budget. The SR latch still held
        the last row's gain 8, so a 500 mV row clipped at gain 8 and GAIN said
@@ -140,7 +144,7 @@ sample (design notes, section Blocks built by helpers).
        request pending, ROW_START at 103 and 104, and RST_N in each phase.
      - column_wake met: 8.05 us at every corner, request served (third whole
        run). seq_bench met: 0 failed checks in Icarus and in Verilator, every
-       case above included (CI run of 1e250fc). See also R24.
+       case above included (CI run of 43a7b7a). See also R24.
    * - R10 Corners missed the bias current's extremes
      - A beta multiplier's current scales as 1/(mu Cox R^2). The lowest
        current is therefore at ff with R high and cold, which no corner
@@ -211,8 +215,8 @@ sample (design notes, section Blocks built by helpers).
        row ipd_drift (at most 20 %). column_wake powers down for 24.5 us
        first: row wake.
      - Unmet after three recorded attempts (design notes): 71.7 % at
-       slow_cold of a 0.04 nA early current. CI run of 77594bd. It is on
-       the pending list.
+       slow_cold of a 0.04 nA early current (CI run of 77594bd); 68.7 % at
+       slow_cold in the CI run of 43a7b7a. It is on the pending list.
    * - R16 DEC leaves its 1.2 V rails
      - An hv inverter on VDDL, driven with a 3.3 V gate swing, made DEC
        undershoot to -0.44 V and overshoot to 1.60 V. A 1.2 V standard-cell
@@ -250,6 +254,8 @@ sample (design notes, section Blocks built by helpers).
        79.6 deg, 114.9 dB (one-bench run of ota_loop in the helper's OTA
        configuration, schematic). With the drawn OTA (CI run of 77594bd):
        ota_pm 67.3 deg at worst (high_vdsat), gain 114.8 dB (low_bias).
+       With CL at 1.5 pF (CI run of 43a7b7a): 63.3 deg at worst
+       (fast_hot), gain 114.8 dB (low_bias).
    * - R19 Wrong OTA state recorded as unshown
      - The design notes said recovery from a wrong state was not shown. The
        state seen was in fact the bias cell's zero-current point, and forced
@@ -316,7 +322,7 @@ sample (design notes, section Blocks built by helpers).
        cells/cds.spice) is aimed at model_gain8.
      - model_check: rows model_g8, model_gain8, model_gain1, model_thr, five
        corners; fault wire_load_on_sum.
-     - Met at five corners (CI run of 1e250fc): model_g8 0.01 to 0.29 mV
+     - Met at five corners (CI run of 43a7b7a): model_g8 0.0006 to 0.30 mV
        (worst low_bias); fitted gain 8 within 0.15 to 0.25 %, gain 1 within
        0.02 to 0.10 %, threshold 100.09 to 100.44 mV. Fault
        wire_load_on_sum caught (fitted gain 8 -15.2 % at slow_cold on a
@@ -335,7 +341,7 @@ sample (design notes, section Blocks built by helpers).
      - model_fpn: row fpn (stretch), printed with fpn_frames and
        fpn_columns.
      - Met (stretch): 18.7 to 25.6 uV at gain 8 with 32 frames and 16
-       columns (CI run of 1e250fc). At gain 1 the same frames leave 67 to
+       columns (CI run of 43a7b7a). At gain 1 the same frames leave 67 to
        74 uV on a noise bound that overstates gain 1 (helper runs; design
        notes, section Fixed-pattern noise).
    * - R24 Sequencer drops a second request during wake-up
@@ -350,7 +356,7 @@ sample (design notes, section Blocks built by helpers).
      - seq_bench: these cases, plus a scoreboard requests = rows + MISS
        pulses over 12,000 seeded clocks of random requests.
      - Fixed and met: seq_bench 0 failed checks in Icarus and Verilator
-       (CI run of 1e250fc); 136 failures on the sequencer before the fix.
+       (CI run of 43a7b7a); 136 failures on the sequencer before the fix.
        Fault seq_second_miss_lost caught (28 failed checks on a copy).
    * - Second review, case 1: CL closed on the edge that opened SH
      - CL closed on SHB, which may lead SH's fall by up to 5 ns. The hold cap

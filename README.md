@@ -64,27 +64,23 @@ in every bench that includes them. The pictures are made by
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 1e250fc,
-2026-12-22, with an empty HOME. It ran `make test` in 84 minutes on 8 cores.
+These figures come from `.ci/run` on a clean clone of commit 43a7b7a,
+2026-12-23, with an empty HOME. It ran in 55.5 minutes on 8 cores.
 The OTA and the capacitor array are simulated from their extracted layouts;
 every other block from its schematic. The run covers the five locked
 corners (typical; slow_cold ss 3.0 V -20 C; fast_hot ff 3.6 V 85 C;
 low_bias ff 3.0 V -20 C R high; high_vdsat ss 3.0 V 85 C R low). The
 verdicts were:
-- `signoff/sakavel.toml`: **SIGNOFF FAIL**. ota_loop did not finish at
-  slow_cold within its 60 minutes (its operating point there takes ngspice's
-  true gmin stepping, about half an hour an analysis), so ota_pm, pm_g8, the
-  booster margins and ota_gain have no slow_cold figure. Those five rows
-  were added to `signoff/pending` after the run, with that reason. A
-  pending row also covers an item that could not run, so with them the
-  same run would read OPEN; it was not rerun. Every other
-  failing item (ipd_drift) was already on the list. Faults: 4 of 4 caught
-  (cap_pins_swapped, bias_no_start, wire_load_on_sum, seq_second_miss_lost).
+- `signoff/sakavel.toml`: **SIGNOFF OPEN**. The one failing item is
+  ipd_drift, on `signoff/pending`: unmet after three recorded attempts.
+  Faults: 4 of 4 caught (cap_pins_swapped, bias_no_start, wire_load_on_sum,
+  seq_second_miss_lost).
 - `signoff/ls.toml`, `signoff/ota.toml`, `signoff/caparray.toml`: SIGNOFF
   PASS. The caparray run caught its layout fault.
 
-The run took 84 minutes against CI's aim of 30: column_job, column_wake,
-model_fpn and ota_loop carry most of it (design notes, section CI).
+The run took 55.5 minutes against CI's aim of 30: 41 minutes of rows, then
+10.5 minutes of faults, most of it model_check at five corners, two at a
+time (design notes, section CI).
 
 "Worst" is the worst over the corners and samples, at the corner named.
 The datasheet (`doc/datasheet.md`, section 7) has every row at every
@@ -98,19 +94,19 @@ corner, and schematic against extracted against model.
 | Input-referred noise at gain 8, 85 C (an estimate from .noise, each sampling event with its own weight) | <= 150 uV | 105.8 uV | fast_hot | extracted core |
 | Wake-up, PD release to a settled first sample | <= 10 us | 8.05 us | typical | extracted core |
 | Active current, VDDA | <= 80 uA | 51.9 uA | typical | extracted core |
-| Power-down current, VDDA | <= 200 nA | 2.99 nA | fast_hot | extracted core |
-| OTA phase margin, least of reset, hold, amplify | >= 60 deg | 63.3 deg; **slow_cold timed out** | fast_hot | extracted OTA |
+| Power-down current, VDDA | <= 200 nA | 3.00 nA | fast_hot | extracted core |
+| OTA phase margin, least of reset, hold, amplify | >= 60 deg | 63.3 deg | fast_hot | extracted OTA |
 | Bias start-up | starts | 0.45 us | low_bias | schematic |
-| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.0150  | low_bias | extracted core |
+| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.0148  | low_bias | extracted core |
 | Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 1.0009  | fast_hot | extracted core |
 | Whole column: gain-bit errors | 0 | 0 | every corner | extracted core |
-| Model against transistors at 50 mV, gain 8 | <= 2 mV | 0.291 mV | low_bias | model, extracted core |
+| Model against transistors at 50 mV, gain 8 | <= 2 mV | 0.298 mV | low_bias | model, extracted core |
 | Sequencer bench, failed checks | 0 | 0  | | RTL, Icarus and Verilator |
 | Sequencer reset test, unknown outputs | 0 | 0  | | RTL, Icarus |
 | Flow: routing and DRC violations | 0 | 0  | | OpenROAD flow |
 | Flow: worst slack at the slow corner, 5 % derate | >= 0 ns | 0.328 ns | | OpenROAD flow |
 | Flow: worst slack at the fast corner, 5 % derate | >= 0 ns | 0.107 ns | | OpenROAD flow |
-| Gain-8 INL (stretch) | <= 0.5 mV | 0.078 mV | low_bias | extracted core |
+| Gain-8 INL (stretch) | <= 0.5 mV | 0.079 mV | low_bias | extracted core |
 | Residual FPN after correction, gain 8, 32 frames, 16 columns (stretch) | <= 50 uV | 25.6 uV | fast_hot | model over extracted columns |
 
 The same run also judged the project's own rows. These are the worst over
@@ -118,9 +114,9 @@ the five corners:
 
 | Row | Limit | Worst |
 |---|---|---|
-| Gain-8 loop phase margin | >= 60 deg | 90.6 deg (low_bias); slow_cold timed out |
-| Booster loop phase margins | >= 60 deg | 74.6 deg (NMOS input, fast_hot), 77.1 deg (PMOS input, fast_hot); slow_cold timed out |
-| OTA DC gain | >= 90 dB | 114.8 dB (low_bias); slow_cold timed out |
+| Gain-8 loop phase margin | >= 60 deg | 90.6 deg (slow_cold) |
+| Booster loop phase margins | >= 60 deg | 74.6 deg (NMOS input, fast_hot), 77.1 deg (PMOS input, fast_hot) |
+| OTA DC gain | >= 90 dB | 114.8 dB (low_bias) |
 | Recovery from a forced wrong state | <= 1.5 us | 1.16 us (low_bias) |
 | Largest noise-weight error | <= 0.05 | 0.0028  (low_bias) |
 | Gain-8 ratio error of the extracted array | within 0.3 % | 0.057 % (fast_hot) |
@@ -131,10 +127,10 @@ the five corners:
 | Model's fitted gain 8 against 8 | within 1 % | 0.247 % (fast_hot) |
 | Model's fitted gain 1 against 1 | within 1 % | 0.096 % (fast_hot) |
 | Model's threshold | 95 to 105 mV | 100.44 mV (fast_hot) |
-| Power-down current drift | <= 20 % | 69.5 % **unmet** (slow_cold) |
+| Power-down current drift | <= 20 % | 68.7 % **unmet** (slow_cold) |
 
 The power-down drift row is unmet after three recorded attempts (see the
-design notes). It and ota_loop's slow_cold rows are on `signoff/pending`. A run leaves every row's table
+design notes) and is on `signoff/pending`. A run leaves every row's table
 in build/signoff/sakavel/spec/table.md.
 
 ## Use

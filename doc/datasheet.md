@@ -53,7 +53,7 @@ that produced it.
 The OTA is a gain-boosted folded cascode with a PMOS input pair and two
 folded-cascode boosters, one with NMOS input and one with PMOS input. Its
 DC gain is 114.8 dB at worst over OUT 0.8 to 2.1 V (ota_loop, CI run of
-1e250fc; no slow_cold figure, see section 7). The capacitor array is 16 units of 100 fF MIM in a
+43a7b7a). The capacitor array is 16 units of 100 fF MIM in a
 common-centroid grid with a dummy ring. The OTA and the array are drawn and
 simulated from their extracted layouts. The bias is a beta multiplier with
 an rppd resistor, a start-up circuit and a power-down input. The sequencer
@@ -170,7 +170,7 @@ Wake-up proceeds as follows:
    with the edge that sampled PD low, it is served at once, and its count 0
    is that edge.
 3. The first sample is held 3.0 + 5.05 = 8.05 us after PD is sampled low
-   (column_wake, 8.05 us at every corner in the CI run of 1e250fc). This
+   (column_wake, 8.05 us at every corner in the CI run of 43a7b7a). This
    holds even if the hold capacitor starts from 0 V after a long
    power-down.
 
@@ -202,7 +202,7 @@ frames of each input, to bring the temporal noise well below the residue
 you want: a frame carries 77 to 106 uV at gain 8 and up to 471 uV at gain
 1, input-referred (the gain-1 figure is a bound). 32 frames leave 18.7 to
 25.6 uV across columns at gain 8 and 66.9 to 74.4 uV at gain 1 (model_fpn,
-CI run of 1e250fc); take 64 or more at gain 1. Then compute, per
+CI run of 43a7b7a); take 64 or more at gain 1. Then compute, per
 gain:
 
     G_meas = (Y2 - Y1) / (x2 - x1)     EG = (G_meas - G) / G_meas
@@ -224,14 +224,14 @@ SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
 
 ## 7. Results
 
-These are the figures of the CI run of 1e250fc (`.ci/run` on a clean clone, 2026-12-22). `make test` ran `signoff run` on every
+These are the figures of the CI run of 43a7b7a (`.ci/run` on a clean clone, 2026-12-23). `make test` ran `signoff run` on every
 configuration in `signoff/`. Each row is the specification's limit unless it
 says "project"; the noise is an estimate from .noise that counts each
 sampling event with its own weight.
 
 <!-- results: made by doc/results.py; do not edit by hand -->
 
-Every row at every corner: the CI run of 1e250fc (.ci/run on a clean clone, 2026-12-22). The OTA and the capacitor array
+Every row at every corner: the CI run of 43a7b7a (.ci/run on a clean clone, 2026-12-23). The OTA and the capacitor array
 are simulated from their extracted layouts; the other blocks from their schematics.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | low_bias | high_vdsat |
@@ -242,20 +242,20 @@ are simulated from their extracted layouts; the other blocks from their schemati
 | Input-referred noise at gain 8, 85 C (estimate) | <= 150 | uV | 99.8 | 77.4 | 105.8 | 94.7 | 94.7 |
 | Wake-up to a settled first sample | <= 10 | us | 8.05 | 8.05 | 8.05 | 8.05 | 8.05 |
 | Active current, VDDA | <= 80 | uA | 51.9 |  |  |  |  |
-| Power-down current, VDDA | <= 200 | nA |  |  | 2.99 |  |  |
-| OTA phase margin, least loop state | >= 60 | deg | 64.4 | timed out | 63.3 | 65.2 | 63.3 |
+| Power-down current, VDDA | <= 200 | nA |  |  | 3.00 |  |  |
+| OTA phase margin, least loop state | >= 60 | deg | 64.4 | 65.2 | 63.3 | 65.2 | 63.3 |
 | Bias start-up | starts | us | 0.37 | 0.39 | 0.29 | 0.45 | 0.37 |
-| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0103 | 8.0109 | 8.0104 | 8.0150 | 8.0085 |
-| Whole column, gain at 500 mV | 0.95 to 1.05 | V/V | 1.0004 | 0.9997 | 1.0009 | 0.9999 | 0.9999 |
+| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0099 | 8.0109 | 8.0102 | 8.0148 | 8.0084 |
+| Whole column, gain at 500 mV | 0.95 to 1.05 | V/V | 1.0004 | 0.9997 | 1.0009 | 0.9999 | 0.9998 |
 | Whole column, gain-bit errors | 0 |  | 0 | 0 | 0 | 0 | 0 |
-| Model against transistors at 50 mV | <= 2 | mV | 0.01 | 0.11 | 0.12 | 0.29 | 0.09 |
-| Gain-8 INL, 0 to 0.8 V (stretch) | <= 0.5 | mV | 0.051 | 0.034 | 0.063 | 0.078 | 0.029 |
+| Model against transistors at 50 mV | <= 2 | mV | 0.00 | 0.11 | 0.12 | 0.30 | 0.08 |
+| Gain-8 INL, 0 to 0.8 V (stretch) | <= 0.5 | mV | 0.051 | 0.034 | 0.063 | 0.079 | 0.028 |
 | Residual column FPN after correction (stretch) | <= 50 | uV | 24.2 | 18.7 | 25.6 | 22.9 | 22.9 |
 | Worst row error, input-referred (project) | <= 5 | mV | 0.55 | 0.35 | 0.83 | 0.41 | 0.38 |
-| Power-down current drift (project) | <= 20 | % | 43.9 | 69.5 | 2.6 | 38.5 | 35.8 |
+| Power-down current drift (project) | <= 20 | % | 44.0 | 68.7 | 2.8 | 37.8 | 36.1 |
 
-Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the working tree before 9f9e264, with CL still 2 pF (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
-Extracted and model: the CI run of 1e250fc (.ci/run on a clean clone, 2026-12-22). Model figures are the real-number model's, with
+Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the tree of 43a7b7a, 2026-12-23 (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
+Extracted and model: the CI run of 43a7b7a (.ci/run on a clean clone, 2026-12-23). Model figures are the real-number model's, with
 the parameters that model_check fitted at that corner.
 
 **typical**
@@ -264,9 +264,9 @@ the parameters that model_check fitted at that corner.
 |---|---|---|---|
 | Gain-8 settling, us | 0.519 | 0.591 | 0.704 (7 tau) |
 | OTA phase margin, deg |  | 64.4 | |
-| Noise at gain 8, 85 C, uV | 99.5 | 99.8 | |
-| OUT at a 50 mV row, V | 1.29753 | 1.29794 | 1.29795 |
-| Gain 8, V/V | | 8.0103 | 8.0166 |
+| Noise at gain 8, 85 C, uV | 101.9 | 99.8 | |
+| OUT at a 50 mV row, V | 1.29753 | 1.29798 | 1.29797 |
+| Gain 8, V/V | | 8.0099 | 8.0166 |
 | Gain 1, V/V | | 1.0004 | 1.0006 |
 | Threshold, mV | | | 100.21 |
 
@@ -275,9 +275,9 @@ the parameters that model_check fitted at that corner.
 | Figure | Schematic | Extracted | Model |
 |---|---|---|---|
 | Gain-8 settling, us | 0.588 | 0.659 | 0.787 (7 tau) |
-| OTA phase margin, deg |  | timed out | |
-| Noise at gain 8, 85 C, uV | 94.3 | 77.4 | |
-| OUT at a 50 mV row, V | 1.30242 | 1.30189 | 1.30178 |
+| OTA phase margin, deg |  | 65.2 | |
+| Noise at gain 8, 85 C, uV | 96.5 | 77.4 | |
+| OUT at a 50 mV row, V | 1.30240 | 1.30192 | 1.30181 |
 | Gain 8, V/V | | 8.0109 | 8.0120 |
 | Gain 1, V/V | | 0.9997 | 1.0003 |
 | Threshold, mV | | | 100.09 |
@@ -288,9 +288,9 @@ the parameters that model_check fitted at that corner.
 |---|---|---|---|
 | Gain-8 settling, us | 0.417 | 0.483 | 0.627 (7 tau) |
 | OTA phase margin, deg |  | 63.3 | |
-| Noise at gain 8, 85 C, uV | 105.9 | 105.8 | |
-| OUT at a 50 mV row, V | 1.29210 | 1.29346 | 1.29358 |
-| Gain 8, V/V | | 8.0104 | 8.0198 |
+| Noise at gain 8, 85 C, uV | 108.5 | 105.8 | |
+| OUT at a 50 mV row, V | 1.29210 | 1.29349 | 1.29360 |
+| Gain 8, V/V | | 8.0102 | 8.0198 |
 | Gain 1, V/V | | 1.0009 | 1.0010 |
 | Threshold, mV | | | 100.44 |
 
@@ -300,9 +300,9 @@ the parameters that model_check fitted at that corner.
 |---|---|---|---|
 | Gain-8 settling, us | 0.548 | 0.620 | 0.773 (7 tau) |
 | OTA phase margin, deg |  | 65.2 | |
-| Noise at gain 8, 85 C, uV | 94.2 | 94.7 | |
-| OUT at a 50 mV row, V | 1.30159 | 1.30176 | 1.30147 |
-| Gain 8, V/V | | 8.0150 | 8.0130 |
+| Noise at gain 8, 85 C, uV | 96.5 | 94.7 | |
+| OUT at a 50 mV row, V | 1.30162 | 1.30180 | 1.30151 |
+| Gain 8, V/V | | 8.0148 | 8.0130 |
 | Gain 1, V/V | | 0.9999 | 1.0005 |
 | Threshold, mV | | | 100.15 |
 
@@ -312,22 +312,21 @@ the parameters that model_check fitted at that corner.
 |---|---|---|---|
 | Gain-8 settling, us | 0.565 | 0.632 | 0.769 (7 tau) |
 | OTA phase margin, deg |  | 63.3 | |
-| Noise at gain 8, 85 C, uV | 94.4 | 94.7 | |
-| OUT at a 50 mV row, V | 1.29948 | 1.29927 | 1.29936 |
-| Gain 8, V/V | | 8.0085 | 8.0153 |
-| Gain 1, V/V | | 0.9999 | 1.0002 |
+| Noise at gain 8, 85 C, uV | 96.5 | 94.7 | |
+| OUT at a 50 mV row, V | 1.29946 | 1.29929 | 1.29937 |
+| Gain 8, V/V | | 8.0084 | 8.0153 |
+| Gain 1, V/V | | 0.9998 | 1.0002 |
 | Threshold, mV | | | 100.09 |
 
 <!-- end of results -->
 
-Two figures need a word. At slow_cold, ota_loop did not finish within its
-60 minutes: its operating point is found only by ngspice's true gmin
-stepping, about half an hour an analysis, so the OTA's phase margin, the
-booster margins and the DC gain have no slow_cold figure in this run (the
-CI run of 77594bd, with CL at 2 pF, had them all met). At slow_cold the
-noise run converged only through ngspice's transient fallback (signoff's
-note); its 77 uV sits well below the other corners, so take fast_hot's
-105.8 uV as the worst case.
+Two figures need a word. ota_loop finds its operating point by a
+transient from zero wherever its first Newton iteration fails (slow_cold
+and fast_hot in that run), and signoff notes that fallback. At slow_cold the point
+agrees with the one that gmin stepping found after half an hour (design
+notes, section CI). At slow_cold the noise run also converged only through
+ngspice's transient fallback (signoff's note); its 77 uV sits well below
+the other corners, so take fast_hot's 105.8 uV as the worst case.
 
 The model's settling figure is 7 tau of its fitted time constant; the
 transistors' settling also holds the OTA's slew, so the two differ. The
@@ -352,8 +351,8 @@ At both corners the worst path is a hold check on an output against its
 
 ### Plots
 
-Made by `doc/plots.py` from the output of the CI run of 1e250fc (`.ci/run` on a clean clone, 2026-12-22) and of `make mc`
-(100 samples at typical, `make mc` of 2026-12-22 on the working tree before 9f9e264, with CL still 2 pF). Layout pictures by
+Made by `doc/plots.py` from the output of the CI run of 43a7b7a (`.ci/run` on a clean clone, 2026-12-23) and of `make mc`
+(100 samples at typical, `make mc` of 2026-12-23 on the tree of 43a7b7a). Layout pictures by
 `doc/plot_layout.py` from the built GDS.
 
 | | |

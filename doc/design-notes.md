@@ -461,26 +461,27 @@ plus the minimal deck's items with density off.
 
 ## Monte Carlo (make mc, outside CI)
 
-`make mc` of 2026-12-22, run on the working tree before commit 9f9e264
-(21 min on 3 processes; model/fpn.py, which model/mc.py imports, was edited
-once more two minutes into the run, and the committed file is that later
-one): 100 fixed-seed samples at
-typical, 0 failed, seed 1 run twice and identical. Gain and offset from two
-inputs a gain (benches/fpn_column.spice, cds + sh + bias with the drawn core
-extracted); threshold from benches/cmp_threshold.spice.
+`make mc` of 2026-12-23, run on the tree of 43a7b7a with CL at 1.5 pF
+(25 minutes on 3 processes): 100 fixed-seed samples at typical, 0 failed,
+seed 1 run twice and identical. Gain and offset from two inputs a gain
+(benches/fpn_column.spice, cds + sh + bias with the drawn core extracted);
+threshold from benches/cmp_threshold.spice.
 
 | Figure | Mean | Sigma | Min | Max |
 |---|---|---|---|---|
-| Gain 8, V/V | 8.01039 | 0.01091 | 7.98717 | 8.03898 |
-| Gain-8 offset, mV | -1.296 | 1.499 | -4.998 | 2.114 |
-| Gain 1, V/V | 1.00053 | 0.00058 | 0.99911 | 1.00282 |
-| Gain-1 offset, mV | -0.341 | 1.432 | -4.042 | 2.973 |
+| Gain 8, V/V | 8.01036 | 0.01091 | 7.98725 | 8.03877 |
+| Gain-8 offset, mV | -1.290 | 1.499 | -4.980 | 2.103 |
+| Gain 1, V/V | 1.00053 | 0.00058 | 0.99912 | 1.00282 |
+| Gain-1 offset, mV | -0.340 | 1.432 | -4.041 | 2.973 |
 | Threshold, mV | 100.18 | 0.95 | 96.98 | 103.25 |
 
 The histograms are in the datasheet (doc/spread.png, doc/threshold.png).
 The gain-8 offset's sigma, 1.50 mV, agrees with cds_offset's 30 samples
-(1.39 mV in the CI run of 77594bd); the threshold's mean +/- 3 sigma is 97.3
-to 103.0 mV, inside 80 to 120.
+(1.40 mV in the CI run of 43a7b7a); the threshold's mean +/- 3 sigma is 97.3
+to 103.0 mV, inside 80 to 120. The run of 2026-12-22, with CL at 2 pF, gave
+the same figures within 0.0001 in gain and 0.01 mV in offset: CL loads
+OUT_A, the output of a closed loop, so it moves the settling and not the
+settled sample.
 
 ## Fixed-pattern noise (model/fpn.py, model_fpn)
 
@@ -557,3 +558,40 @@ ota_loop 5 to 18 and over 60 at slow_cold, then 11.5 minutes of faults.
 Open: the CPU the column benches and the two model benches ask for has to
 come down (fewer rows in one transient, model_check's block runs sharing
 one transient) before CI can meet its aim.
+
+Attempts on CI's time, each a one-bench run alone on the machine (CPU
+minutes, 2026-12-23):
+- ota_loop's transient start (above): slow_cold 7.5 minutes, typical 3.6.
+- Macro benches (column_job, column_wake, column_pd, column_power,
+  model_ref) step at most 10 ns; they stepped at most 1 or 2 ns, as ngspice
+  caps the step at the print step. column_job at typical: 13.3 to 9.6
+  minutes, g8 8.01027 to 8.00995, g1_step 0.5444 to 0.5453 mV, the other
+  figures within a microvolt. At 50 ns the run still took 8.1 minutes
+  (37,386 accepted points, one every 1.2 ns: the clock edges and the
+  settling set the step, not the cap), so 10 ns stays. column_wake 4.6
+  minutes, wake 8.05 us as before; column_pd at fast_hot 3.2 minutes, ipd
+  2.997 nA (2.990 before); model_check at typical 6.3, g8_err 0.0006 mV
+  (0.0074 before).
+- cds_inl runs its nine rows back to back in one transient after one
+  power-up, not nine transients with nine power-ups: 2.3 minutes at
+  typical, INL 0.0508 mV (0.0509 before), gain 8.00931 (8.00928).
+- Tried and not kept: model_fpn's column runs at 20 ns steps. 5.5 CPU
+  minutes a corner against 8.1, fpn_uvrms 24.16 uV both, but each column's
+  gain-8 output moved by 0.37 mV (0.23 %), the same in every column; the
+  calibration hides it, the raw figures would carry it.
+
+The CI run of 43a7b7a, with these changes: 55.5 minutes on 8 cores, exit
+0, sakavel OPEN on ipd_drift alone. 41 minutes of rows, 10.5 of faults,
+about 4 for the three small configurations. The rows' stage is bound by
+CPU: the jobs' wall times add up to 315 minutes, and model_fpn and
+model_check run three and two simulators each, so about 11 ran on the 8
+cores at once. Largest single jobs: ota_loop 11.7 minutes (fast_hot and
+slow_cold, three transient starts each), column_job 8.2 to 10.0,
+model_fpn 9.4 to 9.8, cds_inl up to 6.1, model_check 4.8 to 5.4. signoff
+runs each fault with two cores, and wire_load_on_sum runs model_check at
+the five corners, two at a time: three rounds of 3.3 to 4 minutes. Still
+open against the aim of 30: about half the CPU has to go. What is left is
+the benches' content (eight rows in column_job, sixteen columns a corner
+in model_fpn, thirty samples a corner in cmp_threshold), which the rows
+and the issue ask for; model_blocks' four transients in one would save
+about a minute a corner, in the rows and in the faults.

@@ -315,8 +315,8 @@ them. These were not:
   66.3 deg and 119.9 dB.
 - ota_recover at ss_cold_hi: 1.60 us against 1.5 us. This is the slowest
   release, OUT_A from VDDA slewing onto CL at the slow, cold, high-supply
-  crossing. It is listed on signoff/pending (crossings:spec:ota_recover)
-  and not mended.
+  crossing. It stood on signoff/pending (crossings:spec:ota_recover)
+  until attempt 1 below met it.
 
 **Why ota_recover misses at ss_cold_hi** (analysis, 2026-12-22,
 `signoff sim tests/cases/crossings.toml ota_wrong --corner ss_cold_hi

@@ -80,7 +80,9 @@ verdicts were:
 
 The run took 55.5 minutes against CI's aim of 30: 41 minutes of rows, then
 10.5 minutes of faults, most of it model_check at five corners, two at a
-time (design notes, section CI).
+time (design notes, section CI). A second `.ci/run` on a clean clone, of
+28260f0 (these results in the documents, the pending list's reason
+updated), gave the same 234 figures and verdicts in 52.4 minutes.
 
 "Worst" is the worst over the corners and samples, at the corner named.
 The datasheet (`doc/datasheet.md`, section 7) has every row at every

@@ -594,4 +594,6 @@ open against the aim of 30: about half the CPU has to go. What is left is
 the benches' content (eight rows in column_job, sixteen columns a corner
 in model_fpn, thirty samples a corner in cmp_threshold), which the rows
 and the issue ask for; model_blocks' four transients in one would save
-about a minute a corner, in the rows and in the faults.
+about a minute a corner, in the rows and in the faults. The CI run of
+28260f0 (documents only changed) gave the same 234 figures in 52.4 minutes:
+40 of rows, 9 of faults.

@@ -2,7 +2,8 @@
 .include cells/cds.spice
 
 * nine rows back to back on the plan's counts, after the power-up lead-in;
-* PD high to 1 us, row 0 from tl = 3 us
+* PD high to 1 us, row 0 from tl = 3 us; power-up from 0 V by uic, not an
+* .op, where the gain-boosted OTA can sit in a wrong state (design notes)
 .param tc=50n
 .param tl=3u
 .param tr={104*tc}

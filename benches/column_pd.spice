@@ -16,7 +16,8 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
 .options method=gear reltol=1e-4
 .save i(vdda) v(out)
-* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+* steps of at most 10 ns: ipd within 0.3 % of 2 ns steps at fast_hot, 6 % of
+* its 0.05 nA at slow_cold
 .tran 2n {tpd+23u} 0 10n uic
 .control
 run

@@ -17,7 +17,7 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
 .options method=gear reltol=1e-4
 .save i(vdda) v(out)
-* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+* steps of at most 10 ns: iact as with 1 ns steps (51.88 uA, typical)
 .tran 1n {t0+2*tr} 0 10n uic
 .control
 run

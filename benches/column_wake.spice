@@ -21,7 +21,7 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.050 load=1
 .ic v(out)=0
 .options method=gear reltol=1e-4
 .save v(out) v(gain) v(valid) v(col)
-* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+* steps of at most 10 ns: wake as with 1 ns steps, first row within 7 uV
 .tran 1n {t0+3*tr} 0 10n uic
 
 .control

@@ -20,7 +20,7 @@ XPIX1 vpix vrst 0 sel1 pix_rst pix_tx col pixel drop=0.050 load=0
 
 .options method=gear reltol=1e-4
 .save v(col) v(out) v(gain) v(valid) v(vdda)
-* steps of at most 10 ns: column_job within 0.01 % of 1 ns steps
+* steps of at most 10 ns: OUT within 40 uV, model_g8 within 10 uV of 1 ns steps
 .tran 1n {t0+2*tr+2*tc} 0 10n uic
 
 .control

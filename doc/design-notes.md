@@ -548,7 +548,10 @@ way. `signoff sim ... ota_loop --corner slow_cold` took 7.5 minutes: pm_deg
 operating point agrees with the one true gmin stepping found in the CI run
 of 1e250fc (2.1 V copy 2.118899 V against 2.118913 V, the same OTA
 current). At typical the first iteration converges and nothing changes
-(3.6 minutes, the CI run's figures to the last digit).
+(3.6 minutes, the CI run's figures to the last digit). In the CI run of
+43a7b7a fast_hot took the transient start too: pm_deg 63.2693, gain
+120.197 dB and the 2.1 V copy within 0.4 uV of the gmin-stepped point of
+the CI run of 1e250fc.
 
 **CI takes 84 minutes, not 30.** The CI run of 1e250fc took 84 minutes on 8
 cores (the run of 9f9e264, 67.5). Single runs under that load: column_job
@@ -559,19 +562,22 @@ Open: the CPU the column benches and the two model benches ask for has to
 come down (fewer rows in one transient, model_check's block runs sharing
 one transient) before CI can meet its aim.
 
-Attempts on CI's time, each a one-bench run alone on the machine (CPU
-minutes, 2026-12-23):
+Attempts on CI's time, each a one-bench run (CPU minutes of that run;
+other runs shared the machine), 2026-12-23:
 - ota_loop's transient start (above): slow_cold 7.5 minutes, typical 3.6.
 - Macro benches (column_job, column_wake, column_pd, column_power,
   model_ref) step at most 10 ns; they stepped at most 1 or 2 ns, as ngspice
   caps the step at the print step. column_job at typical: 13.3 to 9.6
-  minutes, g8 8.01027 to 8.00995, g1_step 0.5444 to 0.5453 mV, the other
-  figures within a microvolt. At 50 ns the run still took 8.1 minutes
+  minutes, g8 8.01027 to 8.00995, g1_step 0.5444 to 0.5453 mV, DEC's
+  excursion above VDDL 9.914 to 10.002 mV, the other figures within a
+  microvolt. At 50 ns the run still took 8.1 minutes
   (37,386 accepted points, one every 1.2 ns: the clock edges and the
   settling set the step, not the cap), so 10 ns stays. column_wake 4.6
   minutes, wake 8.05 us as before; column_pd at fast_hot 3.2 minutes, ipd
   2.997 nA (2.990 before); model_check at typical 6.3, g8_err 0.0006 mV
-  (0.0074 before).
+  (0.0074 before). Over the five corners, the CI runs of 1e250fc and
+  43a7b7a: model_g8 within 9 uV, ipd within 1.5 % but at slow_cold, where
+  its 0.05 nA moved 6 % (0.0506 to 0.0475 nA).
 - cds_inl runs its nine rows back to back in one transient after one
   power-up, not nine transients with nine power-ups: 2.3 minutes at
   typical, INL 0.0508 mV (0.0509 before), gain 8.00931 (8.00928).

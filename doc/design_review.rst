@@ -23,9 +23,9 @@ How to read the results:
   so.
 - *CI run of 1e250fc* means `.ci/run` on a clean clone of that commit,
   with the model, the sequencer bench, the flow and CL at 1.5 pF.
-- *CI run of 43a7b7a* means the same on that later commit, the first with
-  every row measured at every corner (ota_loop's transient start); R4, R9
-  and R22 to R24 quote it.
+- *CI run of 43a7b7a* means the same on that later commit, with every row
+  measured at every corner again (ota_loop's transient start); R2, R4, R9,
+  R15, R18 and R22 to R24 quote it.
 - You can run the whole table yourself with `make test`. Each run writes every
   row's figure to build/signoff/sakavel/spec/table.md.
 

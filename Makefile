@@ -9,7 +9,7 @@ RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
-.PHONY: build sim test lint seq-reset seq-bench flow mc fpn-known plots crossings clean
+.PHONY: build sim test lint seq-reset seq-bench flow mc fpn-known plots crossings cpu clean
 
 build: build/rtl/seq_cosim.vvp $(LAYOUTS)
 
@@ -106,6 +106,17 @@ crossings: build
 	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@cat build/crossings/*.log | grep -E '^row |rror' > build/crossings/summary.txt; cat build/crossings/summary.txt
 	@! grep -qE 'missed|rror' build/crossings/summary.txt
+
+# CPU of each bench at its own corners and samples, one job at a time,
+# eight benches at once (the design notes' CPU table)
+CPU_BENCHES = $(shell awk '/^\[\[bench\]\]/ { b = 1; next } b && /^name = / { gsub(/"/, "", $$3); print $$3; b = 0 }' signoff/sakavel.toml)
+cpu: build
+	@rm -rf build/cpu; mkdir -p build/cpu
+	@for b in $(CPU_BENCHES); do echo $$b; done | xargs -P 8 -I{} sh -c \
+	  '/usr/bin/time -f "{} %U %S %e" -o build/cpu/{}.time signoff sim -j 1 signoff/sakavel.toml {} \
+	    --out build/cpu/{} > build/cpu/{}.log 2>&1; echo "{} exit $$?"'
+	@cat build/cpu/*.time | grep -v "^Command" | sort -k2,2nr | awk '{ printf "%-14s %6.1f CPU-min %6.1f min wall\n", $$1, ($$2 + $$3) / 60, $$4 / 60; \
+	  t += $$2 + $$3 } END { printf "benches        %6.1f CPU-min\n", t / 60 }' | tee build/cpu/table.txt
 
 # RTL and model lint
 lint:

@@ -7,14 +7,16 @@ VTH vth 0 0.1
 IB ib 0 2u
 * column: VR, then a 500 ns ramp down by the drop (counts 32 to 42)
 VR colr 0 1.6
-VSTEP col colr pulse(0 -0.1 1.6u 500n 500n 10u 20u)
-* phases: AZ off at count 30, REF on at 50, LAT on at 55; 1 ns edges
-VAZ az 0 pulse({vdd} 0 1.5u 1n 1n 10u 20u)
-VAZB azb 0 pulse(0 {vdd} 1.5u 1n 1n 10u 20u)
-VREF ref 0 pulse(0 {vdd} 2.5u 1n 1n 0.5u 20u)
-VREFB refb 0 pulse({vdd} 0 2.5u 1n 1n 0.5u 20u)
-VLAT lat 0 pulse(0 {vdd} 2.75u 1n 1n 0.25u 20u)
-VLATB latb 0 pulse({vdd} 0 2.75u 1n 1n 0.25u 20u)
+VSTEP col colr pulse(0 -0.1 0.4u 500n 500n 10u 20u)
+* phases: AZ off at count 30, REF on at 50, LAT on at 55; 1 ns edges.
+* t = 0 is count 24: the run starts from its operating point with AZ closed,
+* where 24 more counts of auto-zero change no threshold (four samples, typical)
+VAZ az 0 pulse({vdd} 0 0.3u 1n 1n 10u 20u)
+VAZB azb 0 pulse(0 {vdd} 0.3u 1n 1n 10u 20u)
+VREF ref 0 pulse(0 {vdd} 1.3u 1n 1n 0.5u 20u)
+VREFB refb 0 pulse({vdd} 0 1.3u 1n 1n 0.5u 20u)
+VLAT lat 0 pulse(0 {vdd} 1.55u 1n 1n 0.25u 20u)
+VLATB latb 0 pulse({vdd} 0 1.55u 1n 1n 0.25u 20u)
 VPD pd 0 0
 VPDB pdb 0 {vdd}
 Xdut vdda 0 vddl col vth az azb ref refb lat latb ib dec pd pdb cmp
@@ -51,8 +53,8 @@ while j lt nsteps + 3
     let drop = (lo + hi)/2 - 0.005
   end
   let negd = -drop
-  alter @vstep[pulse] = [ 0 $&negd 1.6u 500n 500n 10u 20u ]
-  tran 10n 2.9u
+  alter @vstep[pulse] = [ 0 $&negd 0.4u 500n 500n 10u 20u ]
+  tran 10n 1.7u
   let decv = -1
   let vos = -1e9
   let tlat = -1
@@ -61,8 +63,8 @@ while j lt nsteps + 3
   let vah = v(vdda)[0]/2
   let dxuv = (v(xdut.x) - v(xdut.xr))*1e6
   * DEC at count 57, stored offset at count 31
-  meas tran decv find v(dec) at=2.85u
-  meas tran vos find dxuv at=1.55u
+  meas tran decv find v(dec) at=1.65u
+  meas tran vos find dxuv at=0.35u
   let ok = (decv ge 0) and (vos gt -1e8)
   let dec1 = decv gt vlh
   if j = nsteps + 2

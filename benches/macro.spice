@@ -8,8 +8,14 @@ VDDA vdda 0 pwl(0 0 0.5u {vdd})
 VDDL vddl 0 pwl(0 0 0.5u {vddl})
 VCM vcm 0 0.9
 VTH vth 0 0.1
-* CLK 20 MHz; RST_N released before edge 21, out of reset at edge 22
-VCLK clk 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
+* CLK 20 MHz: a triangle read at its peaks, so CLK rises at k x 50 ns, on
+* the source's own breakpoint, and is high for about 1 ns; the sequencer
+* uses rising edges only. 1 ns edges cut the step near every edge and cost
+* half the time points of a row
+VCLK clk 0 pwl(0 {vddl} 25n 0 50n {vddl}) r=0
+.model clk_in adc_bridge(in_low={0.98*vddl} in_high={0.98*vddl} rise_delay=1p fall_delay=1p)
+ACLK [clk] [d_clk] clk_in
+* RST_N released before edge 21, out of reset at edge 22
 VRSTN rstn 0 pwl(0 0 1025n 0 1026n {vddl})
 
 * the macro
@@ -26,7 +32,7 @@ CDECW dec 0 5f
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 .model seq_out dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=0.5n t_fall=0.5n)
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
-ASEQIN [dec rowstart pdin rstn clk] [d_dec d_rs d_pd d_rstn d_clk] seq_in
+ASEQIN [dec rowstart pdin rstn] [d_dec d_rs d_pd d_rstn] seq_in
 ASEQ [d_dec d_rs d_pd d_rstn d_clk]
 + [d_miss d_ready d_valid d_gain d_ptx d_prst d_pd_a d_sh d_lat d_ref d_az d_g1 d_p2 d_p1]
 + null seq_model

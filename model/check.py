@@ -19,14 +19,9 @@ def deck(bench, leaves):
     return name, compose(RUN, name, bench, HEADER, NETLIST, leaves)
 
 
-def start(name, sp):
-    log = open(os.path.join(RUN, name + ".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", sp], cwd=RUN, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(name, proc, log):
-    rc = proc.wait()
-    log.close()
+def simulate(name, sp):
+    with open(os.path.join(RUN, name + ".log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", sp], cwd=RUN, stdout=log, stderr=subprocess.STDOUT).returncode
     text = open(os.path.join(RUN, name + ".log")).read()
     if rc != 0 or re.search(r"^Error", text, re.M):
         print(text[-3000:])
@@ -39,15 +34,14 @@ def main():
     if not os.environ.get("SPICE_USERINIT_DIR"):
         fail("no SPICE_USERINIT_DIR: run under signoff")
     leaves = leaf_cells(NETLIST)
-    # run the reference beside the block runs: two simulators, one thread each
-    ref = start(*deck("benches/model_ref.spice", leaves))
+    # simulate one at a time: signoff gives this bench one core
+    blk_text = simulate(*deck("benches/model_blocks.spice", leaves))
     thr_name, thr_sp = deck("benches/cmp_threshold.spice", leaves)
-    blk = start(*deck("benches/model_blocks.spice", leaves))
-    thr = start(thr_name, thr_sp)
+    thr_text = simulate(thr_name, thr_sp)
+    ref_text = simulate(*deck("benches/model_ref.spice", leaves))
 
     # fit: gain and offset from two inputs a gain; tau from the smaller,
     # whose settling is least slewed
-    blk_text = finish("model_blocks", *blk)
     pts = {1: [], 0: []}
     for m in re.finditer(r"^blk_row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", blk_text, re.M):
         g8, x_uv, y_uv, tau = (float(v) for v in m.groups())
@@ -62,13 +56,11 @@ def main():
         fit["VOS" + key] = o1 - gain * x1
         fit["TAU" + key] = tau
 
-    thr_text = finish(thr_name, *thr)
     m = re.search(r"^thr_mv\s*=\s*(\S+)", thr_text, re.M)
     if not m:
         fail("cmp_threshold printed no thr_mv")
     fit["THR"] = float(m.group(1)) * 1e-3
 
-    ref_text = finish("model_ref", *ref)
     # VR, VS, OUT, gain-8 bit
     rows = []
     for m in re.finditer(r"^ref_row\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", ref_text, re.M):

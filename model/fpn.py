@@ -19,7 +19,7 @@ MISMATCH_LIBS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP")
 # mismatch seeds of the columns, the same at every corner
 SEEDS = tuple(range(1001, 1017))
 FRAMES = 32        # frames a known input in the bank's calibration
-JOBS = 3           # simulators at once, one thread each
+JOBS = 1           # simulators at once: signoff gives this bench one core
 NOISE_TEMP = 85    # the noise row's temperature, C
 # a fit outside these is a broken column, not a pattern
 G8_RANGE, G1_RANGE, VOS_MAX = (7.0, 9.0), (0.9, 1.1), 0.1

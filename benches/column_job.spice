@@ -39,7 +39,7 @@ XPIX5 vpix vrst 0 sel5 pix_rst pix_tx col pixel drop=0.020 load=0
 XPIX6 vpix vrst 0 sel6 pix_rst pix_tx col pixel drop=0.050 load=0
 XPIX7 vpix vrst 0 sel7 pix_rst pix_tx col pixel drop=0.500 load=0
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(col) v(out) v(xcol.out_a) v(gain) v(valid) v(miss) v(sh) v(dec) v(vddl) v(vdda)
 .save v(xcol.sh) v(xcol.shb) v(xcol.xcds.cln) v(xcol.xcds.clp)
 * steps of at most 10 ns: gains within 0.01 %, row errors within 5 uV, DEC
@@ -47,9 +47,6 @@ XPIX7 vpix vrst 0 sel7 pix_rst pix_tx col pixel drop=0.500 load=0
 .tran 1n {t0+8*tr+2*tc} 0 10n uic
 
 .control
-* trtol at its default 7, which ngspice lowers to 1 for XSPICE devices;
-* with it the sparse solver stopped column_job's power-up, hence KLU
-set xtrtol=7
 run
 let tc = 50e-9
 let t0 = 86 * tc

@@ -14,15 +14,12 @@ VRS rowstart 0 pwl(0 0 {te-0.5*tc} 0 {te-0.5*tc+1n} {vddl} {te+0.5*tc} {vddl} {t
 VSEL sel 0 {3.6 + 0}
 XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save i(vdda) v(out)
 * steps of at most 10 ns: ipd within 0.3 % of 2 ns steps at fast_hot, 6 % of
 * its 0.05 nA at slow_cold (with the 1 ns-edged clock)
 .tran 2n {tpd+23u} 0 10n uic
 .control
-* trtol at its default 7, which ngspice lowers to 1 for XSPICE devices;
-* with it the sparse solver stopped column_job's power-up, hence KLU
-set xtrtol=7
 run
 * PD at edge 190 (9.5 us): 5 to 8 us and 20 to 23 us after it (R15)
 let iavg = 1

@@ -15,15 +15,12 @@ VRS rowstart 0 pwl(0 0
 VSEL sel 0 {3.6 + 0}
 XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save i(vdda) v(out)
 * steps of at most 10 ns: iact as with 1 ns steps (51.88 uA, typical,
 * with the 1 ns-edged clock)
 .tran 1n {t0+2*tr} 0 10n uic
 .control
-* trtol at its default 7, which ngspice lowers to 1 for XSPICE devices;
-* with it the sparse solver stopped column_job's power-up, hence KLU
-set xtrtol=7
 run
 * the second row, 500 mV: edges 86 + 104 to 86 + 208
 meas tran iavg avg i(vdda) from=9.5u to=14.7u

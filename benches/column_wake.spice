@@ -19,16 +19,13 @@ XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.050 load=1
 
 * hold cap at 0 V
 .ic v(out)=0
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(out) v(gain) v(valid) v(col)
 * steps of at most 10 ns: wake as with 1 ns steps, first row within 7 uV
 * (with the 1 ns-edged clock)
 .tran 1n {t0+3*tr} 0 10n uic
 
 .control
-* trtol at its default 7, which ngspice lowers to 1 for XSPICE devices;
-* with it the sparse solver stopped column_job's power-up, hence KLU
-set xtrtol=7
 run
 let tc = 50e-9
 let te = 500 * tc

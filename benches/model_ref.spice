@@ -18,16 +18,13 @@ VS1 sel1 0 pwl(0 0 {t0+tr-0.5*tc} 0 {t0+tr-0.5*tc+1n} {hi})
 XPIX0 vpix vrst 0 sel0 pix_rst pix_tx col pixel drop=0 load=1
 XPIX1 vpix vrst 0 sel1 pix_rst pix_tx col pixel drop=0.050 load=0
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(col) v(out) v(gain) v(valid) v(vdda)
 * steps of at most 10 ns: OUT within 40 uV, model_g8 within 10 uV of 1 ns steps
 * (with the 1 ns-edged clock)
 .tran 1n {t0+2*tr+2*tc} 0 10n uic
 
 .control
-* trtol at its default 7, which ngspice lowers to 1 for XSPICE devices;
-* with it the sparse solver stopped column_job's power-up, hence KLU
-set xtrtol=7
 run
 let tc = 50e-9
 let t0 = 86 * tc

@@ -603,3 +603,65 @@ and the issue ask for; model_blocks' four transients in one would save
 about a minute a corner, in the rows and in the faults. The CI run of
 28260f0 (documents only changed) gave the same 234 figures in 52.4 minutes:
 40 of rows, 9 of faults.
+
+**CI uses about 165 CPU-minutes, against 120.** The project's budget is
+120 CPU-minutes for the whole run (a later machine may have two cores).
+`signoff run signoff/sakavel.toml` alone, on a clean clone of d121251 at
+the start of 2026-12-23's second session, used 9,841 CPU-seconds
+(164 CPU-minutes; 20 minutes of rows and 5 of faults on 8 cores, other
+runs sharing the machine). Cause: the macro benches' bench clock. In
+model_ref at typical, 11,519 time points for 15 us; a count in which only
+the clock toggles took 18 to 26 points. Each 1 ns clock edge is two
+breakpoints 1 ns apart, and after a breakpoint ngspice cuts the step to a
+tenth of the gap and then only doubles it, so about half of a row's points
+were the clock's. The co-simulation also makes ngspice lower trtol from 7
+to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices").
+
+Attempt 1 (6cc22f0 and its follow-up): the clock is a triangle read at its
+peaks (benches/macro.spice). Its breakpoints are 25 ns apart and CLK rises
+on the peak's own breakpoint, at k x 50 ns as before; it is high for about
+1 ns, which the sequencer does not see (rising edges only). model_ref at
+typical: 7,563 points and 51 CPU-seconds against 11,519 and 70.
+- Tried and not kept: clocks from the event side (d_osc, d_source), whose
+  edges fall between analog time points. With d_cosim's default 1 ns
+  output delay the transient stopped at the first PD edge (timestep too
+  small, 1.25e-20 s); with 1 ps, model_ref ran (3,877 points) but
+  column_pd at typical printed "time reversal" errors from the Icarus shim
+  at 9.4 and 9.5 us (a step rejected after the co-simulation had run past
+  it), which void a run; irreversible=1 did not help.
+- Tried and not kept: trtol back at 7 (`set xtrtol=7`), 5,318 points and
+  35 CPU-seconds. With the sparse solver column_job stopped at 0.17 us at
+  typical (timestep too small), with KLU the schematic model_ref stopped at
+  14.56 us at low_bias; trtol 3, 5 and 6 passed those two cases. A setting
+  that fails by netlist is not kept: trtol stays at ngspice's 1.
+- With trtol 7 and KLU, the macro benches at five corners (20 runs) took
+  22.5 CPU-minutes and every figure moved little from the CI run of
+  43a7b7a: gains within 0.005 %, row errors within 3.2 uV, the held step
+  within 2 uV, DEC's excursion 0.6 to 1.2 mV lower, CL's break 0.04 to
+  0.06 ns shorter (CLK now rises at the peak, not 0.5 ns into an edge),
+  ipd_drift within 1 percentage point (slow_cold 68.7 to 69.7 %). With 1 ns
+  steps at typical column_job gave g8 8.01007 against 8.01025 at 10 ns,
+  row error 0.5508 against 0.5464 mV, DEC 22.40 against 22.33 mV.
+- Kept: the triangle clock with trtol 1 and the sparse solver, the
+  numerics of the CI run of 43a7b7a but for the clock. column_job,
+  column_wake and column_pd at five corners (15 runs): 26.4 CPU-minutes,
+  every run finished, and the figures within 0.001 % (gains), 1 uV (row
+  errors and held step), 0.01 ns (CL break) and 0.3 percentage points
+  (ipd_drift) of the CI run of 43a7b7a. The schematic model_check, which
+  had stopped at low_bias with trtol 7, passes at low_bias and slow_cold.
+
+Attempt 2: model_check and model_fpn run their simulations one at a time
+(no CPU saved; no more simulators than cores). cmp_threshold starts at
+count 24 from its operating point with AZ closed: four samples at typical
+gave the same thr_mv and dec_ns to the last digit, in 12 % less CPU.
+Tried and not kept: cmp_threshold at reltol 1e-4, 34 % less CPU, but one
+of four samples' thresholds moved by one bisection step (59 uV).
+
+`make cpu` (each bench alone at its own corners and samples, one job at a
+time) on 6cc22f0 with trtol 7 and KLU in the macro benches and
+cmp_threshold's old start, 2026-12-23, CPU-minutes: model_fpn 23.7,
+cmp_threshold 18.1, model_check 11.4, column_job 8.9, ota_loop 8.9,
+cds_weights 6.5, cds_offset 5.5, column_wake 5.4, cds_inl 5.0, ota_wrong
+4.0, column_pd 3.6, cds_settle 2.4, cds_noise 1.9, seq_flow 1.7, cds_hold
+1.6, column_power 0.6, the other seven 1.0: 110.3 in all. The faults rerun
+model_check, cds_settle, bias_start and seq_bench at their corners.

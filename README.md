@@ -64,8 +64,9 @@ in every bench that includes them. The pictures are made by
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 43a7b7a,
-2026-12-23, with an empty HOME. It ran in 55.5 minutes on 8 cores.
+These figures come from `.ci/run` on a clean clone of commit 8244d4c,
+2026-12-23, with an empty HOME. It ran in 26.3 minutes on 8 cores and
+used 143.2 CPU-minutes.
 The OTA and the capacitor array are simulated from their extracted layouts;
 every other block from its schematic. The run covers the five locked
 corners (typical; slow_cold ss 3.0 V -20 C; fast_hot ff 3.6 V 85 C;
@@ -78,11 +79,12 @@ verdicts were:
 - `signoff/ls.toml`, `signoff/ota.toml`, `signoff/caparray.toml`: SIGNOFF
   PASS. The caparray run caught its layout fault.
 
-The run took 55.5 minutes against CI's aim of 30: 41 minutes of rows, then
-10.5 minutes of faults, most of it model_check at five corners, two at a
-time (design notes, section CI). A second `.ci/run` on a clean clone, of
-28260f0 (these results in the documents, the pending list's reason
-updated), gave the same 234 figures and verdicts in 52.4 minutes.
+The run took 26.3 minutes against CI's aim of 30: 16.7 minutes of rows,
+7.8 of faults (wire_load_on_sum reruns model_check at five corners) and
+about 1.5 for the three small configurations; a simulation of the
+datasheet's schematic column shared the machine for its first quarter of an hour.
+Its 143.2 CPU-minutes are over the project's budget of 120 and on
+`signoff/pending` (design notes, section CI).
 
 "Worst" is the worst over the corners and samples, at the corner named.
 The datasheet (`doc/datasheet.md`, section 7) has every row at every
@@ -96,13 +98,13 @@ corner, and schematic against extracted against model.
 | Input-referred noise at gain 8, 85 C (an estimate from .noise, each sampling event with its own weight) | <= 150 uV | 105.8 uV | fast_hot | extracted core |
 | Wake-up, PD release to a settled first sample | <= 10 us | 8.05 us | typical | extracted core |
 | Active current, VDDA | <= 80 uA | 51.9 uA | typical | extracted core |
-| Power-down current, VDDA | <= 200 nA | 3.00 nA | fast_hot | extracted core |
+| Power-down current, VDDA | <= 200 nA | 2.99 nA | fast_hot | extracted core |
 | OTA phase margin, least of reset, hold, amplify | >= 60 deg | 63.3 deg | fast_hot | extracted OTA |
 | Bias start-up | starts | 0.45 us | low_bias | schematic |
-| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.0148  | low_bias | extracted core |
+| Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.0149  | low_bias | extracted core |
 | Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 1.0009  | fast_hot | extracted core |
 | Whole column: gain-bit errors | 0 | 0 | every corner | extracted core |
-| Model against transistors at 50 mV, gain 8 | <= 2 mV | 0.298 mV | low_bias | model, extracted core |
+| Model against transistors at 50 mV, gain 8 | <= 2 mV | 0.271 mV | low_bias | model, extracted core |
 | Sequencer bench, failed checks | 0 | 0  | | RTL, Icarus and Verilator |
 | Sequencer reset test, unknown outputs | 0 | 0  | | RTL, Icarus |
 | Flow: routing and DRC violations | 0 | 0  | | OpenROAD flow |
@@ -129,7 +131,7 @@ the five corners:
 | Model's fitted gain 8 against 8 | within 1 % | 0.247 % (fast_hot) |
 | Model's fitted gain 1 against 1 | within 1 % | 0.096 % (fast_hot) |
 | Model's threshold | 95 to 105 mV | 100.44 mV (fast_hot) |
-| Power-down current drift | <= 20 % | 68.7 % **unmet** (slow_cold) |
+| Power-down current drift | <= 20 % | 69.2 % **unmet** (slow_cold) |
 
 The power-down drift row is unmet after three recorded attempts (see the
 design notes) and is on `signoff/pending`. A run leaves every row's table
@@ -156,7 +158,8 @@ Run the tests (every configuration in `signoff/`, then the pending list):
     make test
 
 `make sim BENCH=cds_settle CORNER=slow_cold` runs one bench at one corner.
-`.ci/run` is CI: it installs what it uses and runs `make test`.
+`.ci/run` is CI: it installs what it uses, runs `make test` and prints the
+whole run's wall time and CPU time (user and system, children included).
 
 Outside CI:
 
@@ -167,6 +170,7 @@ Outside CI:
 | `make mc` | 100 fixed-seed mismatch samples at typical: gains, offsets and the threshold, into build/mc |
 | `make fpn-known` | the bank calibration in the model on a column with a known answer and no noise |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make cpu` | each bench alone at its own corners and samples, one job at a time: its CPU minutes, into build/cpu/table.txt |
 | `make plots SPEC=... MC=...` | the datasheet's plots from a whole run's spec folder and `make mc` |
 
 ## Files

@@ -224,14 +224,14 @@ SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
 
 ## 7. Results
 
-These are the figures of the CI run of 43a7b7a (`.ci/run` on a clean clone, 2026-12-23). `make test` ran `signoff run` on every
+These are the figures of the CI run of 8244d4c (`.ci/run` on a clean clone, 2026-12-23). `make test` ran `signoff run` on every
 configuration in `signoff/`. Each row is the specification's limit unless it
 says "project"; the noise is an estimate from .noise that counts each
 sampling event with its own weight.
 
 <!-- results: made by doc/results.py; do not edit by hand -->
 
-Every row at every corner: the CI run of 43a7b7a (.ci/run on a clean clone, 2026-12-23). The OTA and the capacitor array
+Every row at every corner: the CI run of 8244d4c (.ci/run on a clean clone, 2026-12-23). The OTA and the capacitor array
 are simulated from their extracted layouts; the other blocks from their schematics.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | low_bias | high_vdsat |
@@ -242,20 +242,20 @@ are simulated from their extracted layouts; the other blocks from their schemati
 | Input-referred noise at gain 8, 85 C (estimate) | <= 150 | uV | 99.8 | 77.4 | 105.8 | 94.7 | 94.7 |
 | Wake-up to a settled first sample | <= 10 | us | 8.05 | 8.05 | 8.05 | 8.05 | 8.05 |
 | Active current, VDDA | <= 80 | uA | 51.9 |  |  |  |  |
-| Power-down current, VDDA | <= 200 | nA |  |  | 3.00 |  |  |
+| Power-down current, VDDA | <= 200 | nA |  |  | 2.99 |  |  |
 | OTA phase margin, least loop state | >= 60 | deg | 64.4 | 65.2 | 63.3 | 65.2 | 63.3 |
 | Bias start-up | starts | us | 0.37 | 0.39 | 0.29 | 0.45 | 0.37 |
-| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0099 | 8.0109 | 8.0102 | 8.0148 | 8.0084 |
+| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0101 | 8.0111 | 8.0105 | 8.0149 | 8.0084 |
 | Whole column, gain at 500 mV | 0.95 to 1.05 | V/V | 1.0004 | 0.9997 | 1.0009 | 0.9999 | 0.9998 |
 | Whole column, gain-bit errors | 0 |  | 0 | 0 | 0 | 0 | 0 |
-| Model against transistors at 50 mV | <= 2 | mV | 0.00 | 0.11 | 0.12 | 0.30 | 0.08 |
+| Model against transistors at 50 mV | <= 2 | mV | 0.03 | 0.10 | 0.14 | 0.27 | 0.09 |
 | Gain-8 INL, 0 to 0.8 V (stretch) | <= 0.5 | mV | 0.051 | 0.034 | 0.063 | 0.079 | 0.028 |
 | Residual column FPN after correction (stretch) | <= 50 | uV | 24.2 | 18.7 | 25.6 | 22.9 | 22.9 |
-| Worst row error, input-referred (project) | <= 5 | mV | 0.55 | 0.35 | 0.83 | 0.41 | 0.38 |
-| Power-down current drift (project) | <= 20 | % | 44.0 | 68.7 | 2.8 | 37.8 | 36.1 |
+| Worst row error, input-referred (project) | <= 5 | mV | 0.55 | 0.35 | 0.83 | 0.41 | 0.37 |
+| Power-down current drift (project) | <= 20 | % | 43.9 | 69.2 | 2.7 | 38.4 | 36.0 |
 
-Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the tree of 43a7b7a, 2026-12-23 (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
-Extracted and model: the CI run of 43a7b7a (.ci/run on a clean clone, 2026-12-23). Model figures are the real-number model's, with
+Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the tree of 8244d4c, 2026-12-23 (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
+Extracted and model: the CI run of 8244d4c (.ci/run on a clean clone, 2026-12-23). Model figures are the real-number model's, with
 the parameters that model_check fitted at that corner.
 
 **typical**
@@ -265,8 +265,8 @@ the parameters that model_check fitted at that corner.
 | Gain-8 settling, us | 0.519 | 0.591 | 0.704 (7 tau) |
 | OTA phase margin, deg |  | 64.4 | |
 | Noise at gain 8, 85 C, uV | 101.9 | 99.8 | |
-| OUT at a 50 mV row, V | 1.29753 | 1.29798 | 1.29797 |
-| Gain 8, V/V | | 8.0099 | 8.0166 |
+| OUT at a 50 mV row, V | 1.29754 | 1.29798 | 1.29801 |
+| Gain 8, V/V | | 8.0101 | 8.0166 |
 | Gain 1, V/V | | 1.0004 | 1.0006 |
 | Threshold, mV | | | 100.21 |
 
@@ -277,8 +277,8 @@ the parameters that model_check fitted at that corner.
 | Gain-8 settling, us | 0.588 | 0.659 | 0.787 (7 tau) |
 | OTA phase margin, deg |  | 65.2 | |
 | Noise at gain 8, 85 C, uV | 96.5 | 77.4 | |
-| OUT at a 50 mV row, V | 1.30240 | 1.30192 | 1.30181 |
-| Gain 8, V/V | | 8.0109 | 8.0120 |
+| OUT at a 50 mV row, V | 1.30241 | 1.30194 | 1.30184 |
+| Gain 8, V/V | | 8.0111 | 8.0120 |
 | Gain 1, V/V | | 0.9997 | 1.0003 |
 | Threshold, mV | | | 100.09 |
 
@@ -289,8 +289,8 @@ the parameters that model_check fitted at that corner.
 | Gain-8 settling, us | 0.417 | 0.483 | 0.627 (7 tau) |
 | OTA phase margin, deg |  | 63.3 | |
 | Noise at gain 8, 85 C, uV | 108.5 | 105.8 | |
-| OUT at a 50 mV row, V | 1.29210 | 1.29349 | 1.29360 |
-| Gain 8, V/V | | 8.0102 | 8.0198 |
+| OUT at a 50 mV row, V | 1.29212 | 1.29352 | 1.29366 |
+| Gain 8, V/V | | 8.0105 | 8.0198 |
 | Gain 1, V/V | | 1.0009 | 1.0010 |
 | Threshold, mV | | | 100.44 |
 
@@ -301,8 +301,8 @@ the parameters that model_check fitted at that corner.
 | Gain-8 settling, us | 0.548 | 0.620 | 0.773 (7 tau) |
 | OTA phase margin, deg |  | 65.2 | |
 | Noise at gain 8, 85 C, uV | 96.5 | 94.7 | |
-| OUT at a 50 mV row, V | 1.30162 | 1.30180 | 1.30151 |
-| Gain 8, V/V | | 8.0148 | 8.0130 |
+| OUT at a 50 mV row, V | 1.30164 | 1.30182 | 1.30155 |
+| Gain 8, V/V | | 8.0149 | 8.0130 |
 | Gain 1, V/V | | 0.9999 | 1.0005 |
 | Threshold, mV | | | 100.15 |
 
@@ -313,7 +313,7 @@ the parameters that model_check fitted at that corner.
 | Gain-8 settling, us | 0.565 | 0.632 | 0.769 (7 tau) |
 | OTA phase margin, deg |  | 63.3 | |
 | Noise at gain 8, 85 C, uV | 96.5 | 94.7 | |
-| OUT at a 50 mV row, V | 1.29946 | 1.29929 | 1.29937 |
+| OUT at a 50 mV row, V | 1.29947 | 1.29931 | 1.29940 |
 | Gain 8, V/V | | 8.0084 | 8.0153 |
 | Gain 1, V/V | | 0.9998 | 1.0002 |
 | Threshold, mV | | | 100.09 |

@@ -645,9 +645,10 @@ typical: 7,563 points and 51 CPU-seconds against 11,519 and 70.
 - Kept: the triangle clock with trtol 1 and the sparse solver, the
   numerics of the CI run of 43a7b7a but for the clock. column_job,
   column_wake and column_pd at five corners (15 runs): 26.4 CPU-minutes,
-  every run finished, and the figures within 0.001 % (gains), 1 uV (row
-  errors and held step), 0.01 ns (CL break) and 0.3 percentage points
-  (ipd_drift) of the CI run of 43a7b7a. The schematic model_check, which
+  every run finished. In the CI run of 8244d4c the figures are within
+  0.004 % (gains), 4 uV (row errors), 0.001 ns (CL break), 0.04 mV (DEC's
+  excursion) and 0.6 percentage points (ipd_drift) of the run of d121251;
+  the held step is unchanged. The schematic model_check, which
   had stopped at low_bias with trtol 7, passes at low_bias and slow_cold.
 
 Attempt 2: model_check and model_fpn run their simulations one at a time
@@ -665,3 +666,20 @@ cds_weights 6.5, cds_offset 5.5, column_wake 5.4, cds_inl 5.0, ota_wrong
 4.0, column_pd 3.6, cds_settle 2.4, cds_noise 1.9, seq_flow 1.7, cds_hold
 1.6, column_power 0.6, the other seven 1.0: 110.3 in all. The faults rerun
 model_check, cds_settle, bias_start and seq_bench at their corners.
+
+The CI run of 8244d4c (`.ci/run` on a clean clone, empty HOME,
+2026-12-23): 26.3 minutes on 8 cores and 143.2 CPU-minutes, exit 0;
+sakavel OPEN on ipd_drift alone, ls, ota and caparray PASS, 4 of 4
+faults and the layout fault caught. Rows took 16.7 minutes, faults 7.8
+(wire_load_on_sum runs model_check at five corners), the three small
+configurations about 1.5; a schematic simulation for the datasheet shared
+the machine for the rows' first quarter of an hour. Against the run of d121251
+at the session's start (whose figures the CI run of 43a7b7a gave too), 199
+of the 233 figures are the same to the last digit, the 150 threshold
+samples among them, so cmp_threshold's later start changes nothing; the 34
+others are the macro benches', moved as attempt 1 says, and model_g8 by at
+most 0.03 mV (0.0006 to 0.0305 mV at typical, 0.2976 to 0.2706 at
+low_bias), as model_ref's clock edge moved. The CPU, 143.2 minutes, is over
+the budget of 120 and on `signoff/pending`; what is left to try:
+model_blocks' four transients in one (about half a CPU-minute a corner, in
+the rows and in the fault), and a shorter run for the model fault.

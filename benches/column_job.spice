@@ -43,7 +43,8 @@ XPIX7 vpix vrst 0 sel7 pix_rst pix_tx col pixel drop=0.500 load=0
 .save v(col) v(out) v(xcol.out_a) v(gain) v(valid) v(miss) v(sh) v(dec) v(vddl) v(vdda)
 .save v(xcol.sh) v(xcol.shb) v(xcol.xcds.cln) v(xcol.xcds.clp)
 * steps of at most 10 ns: gains within 0.01 %, row errors within 5 uV, DEC
-* within 0.1 mV of 1 ns steps (typical, triangle clock)
+* within 0.1 mV of 1 ns steps (typical, triangle clock, measured with trtol 7
+* and KLU)
 .tran 1n {t0+8*tr+2*tc} 0 10n uic
 
 .control

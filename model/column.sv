@@ -9,11 +9,17 @@ module column #(
     parameter real THR  = 0.100,  // decision threshold at the column, V
     parameter real TAU8 = 80.0,   // gain-8 settling, ns
     parameter real TAU1 = 40.0,   // gain-1 settling, ns
-    parameter real TDEC = 20.0,   // DEC after LAT, ns
+    parameter real KH   = 0.0,    // share of the held sample OUT_A starts from
+    parameter real TDEC = 50.0,   // DEC after LAT, ns: the dec_time row's bound
+    parameter real VOH  = 3.0,    // OUT_A's highest level, V
+    parameter real VOL  = 0.3,    // OUT_A's lowest level, V
     parameter real STEP = 2.0     // output update step, ns
 ) (
     input  real  col,
     input  real  vcm,
+    // calibration: 1 = the test gate from VTST to COL is closed
+    input  logic tst,
+    input  real  vtst,
     // phases, 1 = closed
     input  logic p1,
     input  logic p2,
@@ -35,34 +41,47 @@ module column #(
     output real  yc      // corrected output from VCM, V
 );
 
+  real vin;              // the column as the column's inputs see it
   real vr, vs, vr_cmp;   // reset level, signal level, comparator's sample
-  real g, vos, tau, t0;
+  real g, vos, tau, t0, v0;
   logic amp;             // amplify phase running
+
+  // a calibration row: pixel and load off, VTST drives COL
+  always @* vin = tst ? vtst : col;
 
   // comparator: sample at AZ's end, decide at LAT
   // with REF off, Cr stays on VTH and the threshold is zero
-  always @(negedge az) vr_cmp <= col;
+  always @(negedge az) vr_cmp <= vin;
   always @(posedge lat or posedge az or posedge pd_a)
     if (az || pd_a) dec <= 1'b0;
-    else dec <= #(TDEC) (vr_cmp - col) < (ref_on ? THR : 0.0);
+    else dec <= #(TDEC) (vr_cmp - vin) < (ref_on ? THR : 0.0);
 
   // CDS: VR frozen on Cin when P2 opens, VS read when it closes again
-  always @(negedge p2) vr <= col;
+  always @(negedge p2) vr <= vin;
   always @(posedge p2 or posedge p1 or posedge pd_a)
     if (p1 || pd_a) amp <= 1'b0;
     else begin
-      vs  <= col;
+      vs  <= vin;
       g   <= g1 ? G1 : G8;
       vos <= g1 ? VOS1 : VOS8;
       tau <= g1 ? TAU1 : TAU8;
+      v0  <= vcm + KH * (out - vcm);
       t0  <= $realtime;
       amp <= 1'b1;
     end
 
-  // Vout = VCM + Vos_G + G (VR - VS)(1 - exp(-t / tau))
+  // Vout = Vf + (V0 - Vf) exp(-t / tau), Vf = VCM + Vos_G + G (VR - VS),
+  // within VOL to VOH
+  function automatic real settled(input real t);
+    real vf, v;
+    vf = vcm + vos + g * (vr - vs);
+    v = vf + (v0 - vf) * $exp(-(t - t0) / tau);
+    return v > VOH ? VOH : (v < VOL ? VOL : v);
+  endfunction
+
   // S/H tracks OUT_A, holds at SH's opening
   always #(STEP) begin
-    if (amp) out_a = vcm + vos + g * (vr - vs) * (1.0 - $exp(-($realtime - t0) / tau));
+    if (amp) out_a = settled($realtime);
     else if (p1 || pd_a) out_a = vcm;
     if (sh) out = out_a;
   end
@@ -75,7 +94,7 @@ module column #(
 
   initial begin
     out_a = 0.0; out = 0.0; dec = 1'b0; g8_held = 1'b0; amp = 1'b0;
-    vr = 0.0; vs = 0.0; vr_cmp = 0.0; g = G1; vos = 0.0; tau = TAU1; t0 = 0.0;
+    vr = 0.0; vs = 0.0; vr_cmp = 0.0; g = G1; vos = 0.0; tau = TAU1; t0 = 0.0; v0 = 0.0;
   end
 
 endmodule

@@ -7,27 +7,39 @@ module column_tb #(
     parameter real VOS1 = 0.0,
     parameter real THR  = 0.100,
     parameter real TAU8 = 80.0,
-    parameter real TAU1 = 40.0
+    parameter real TAU1 = 40.0,
+    parameter real KH   = 0.0,
+    parameter real TDEC = 50.0,
+    parameter real VOH  = 3.0,
+    parameter real VOL  = 0.3
 );
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b1, row_start = 1'b0;
   logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss;
   logic dec, g8_held;
   real col = 1.6, vcm = 0.9, out_a, out, yc;
-  real vr, vs;
-  int fd, n, rows = 0;
+  real vr, vs, dt;
+  int fd, rows = 0;
   string path;
 
   always #25 clk = ~clk;
 
   seq u_seq (.*);
-  column #(.G8(G8), .G1(G1), .VOS8(VOS8), .VOS1(VOS1), .THR(THR), .TAU8(TAU8), .TAU1(TAU1))
-    u_col (.col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+  column #(.G8(G8), .G1(G1), .VOS8(VOS8), .VOS1(VOS1), .THR(THR), .TAU8(TAU8), .TAU1(TAU1),
+           .KH(KH), .TDEC(TDEC), .VOH(VOH), .VOL(VOL))
+    u_col (.col, .vcm, .tst(1'b0), .vtst(0.0), .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
            .eg8(0.0), .eo8(0.0), .eg1(0.0), .eo1(0.0),
            .out_a, .out, .dec, .g8_held, .yc);
 
   // pixel: VR through reset, VS once TX opens
   always @(posedge pix_rst) col = vr;
   always @(posedge pix_tx) col = vs;
+
+  // OUT_A dt after P2 closes, while it settles
+  always @(posedge p2)
+    if (dt > 0.0) begin
+      #(dt);
+      $display("model_settle %0d %.9f", rows, u_col.settled($realtime));
+    end
 
   initial begin
     if (!$value$plusargs("rows=%s", path)) $fatal(1, "no +rows=FILE");
@@ -39,8 +51,8 @@ module column_tb #(
     repeat (4) @(posedge clk);
     #10 pd = 1'b0;
     wait (ready);
-    // one row a line: VR VS
-    while ($fscanf(fd, "%f %f", vr, vs) == 2) begin
+    // one row a line: VR VS, and the settling read in ns (0: none)
+    while ($fscanf(fd, "%f %f %f", vr, vs, dt) == 3) begin
       @(negedge clk) row_start = 1'b1;
       @(negedge clk) row_start = 1'b0;
       @(posedge valid);

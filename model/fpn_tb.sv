@@ -37,7 +37,7 @@ module fpn_tb #(
 
   seq u_seq (.*);
   column #(.G8(G8), .G1(G1), .VOS8(VOS8), .VOS1(VOS1))
-    u_col (.col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+    u_col (.col, .vcm, .tst(1'b0), .vtst(0.0), .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
            .eg8, .eo8, .eg1, .eo1,
            .out_a, .out, .dec, .g8_held, .yc);
 

@@ -29,7 +29,7 @@ module seq_bench;
       .pix_rst, .pix_tx, .gain, .valid, .ready, .miss
   );
   column #(.THR(THR)) u_col (
-      .col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+      .col, .vcm, .tst(1'b0), .vtst(0.0), .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
       .eg8(0.0), .eo8(0.0), .eg1(0.0), .eo1(0.0),
       .out_a, .out, .dec, .g8_held, .yc
   );

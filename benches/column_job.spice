@@ -1,6 +1,12 @@
 * column_job: the macro doing its job
 .include benches/macro.spice
 
+* adaptive rows, no calibration: VTST idles at the reset level
+VGM0 gmode0 0 0
+VGM1 gmode1 0 0
+VCALIN calin 0 0
+VVTST vtst 0 1.6
+
 .param tc=50n
 * PD first sampled low at edge 26, ROW_START in that clock
 VPDIN pdin 0 pwl(0 {vddl} {25.5*tc} {vddl} {25.5*tc+1n} 0)

@@ -1,6 +1,12 @@
 * column_pd: power-down current
 .include benches/macro.spice
 
+* adaptive rows, no calibration: VTST idles at the reset level
+VGM0 gmode0 0 0
+VGM1 gmode1 0 0
+VCALIN calin 0 0
+VVTST vtst 0 1.6
+
 .param tc=50n
 .param te=26*tc
 .param tr=104*tc

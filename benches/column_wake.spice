@@ -1,6 +1,12 @@
 * column_wake: wake-up time
 .include benches/macro.spice
 
+* adaptive rows, no calibration: VTST idles at the reset level
+VGM0 gmode0 0 0
+VGM1 gmode1 0 0
+VCALIN calin 0 0
+VVTST vtst 0 1.6
+
 .param tc=50n
 * 24.5 us powered down first (R15); PD first sampled low at edge 500,
 * ROW_START in the same clock (R9)

@@ -74,7 +74,8 @@ VPDB pdb 0 pwl(0 0 1u 0 1.001u {vdd})
 XBIAS vdda 0 pd pdb ib_ota ib_bn ib_bp ib_cmp bias
 * the comparator's bias leg stands in as a PMOS diode, as in the column
 XMCMP ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=2u l=2u
-XCDS vdda 0 col vcm out_a p1 p1b p2 p2b g1 g1b sh shb ib_ota ib_bn ib_bp pd pdb cds
+* TST open, VTST on VCM
+XCDS vdda 0 col vcm out_a p1 p1b p2 p2b g1 g1b sh shb ib_ota ib_bn ib_bp pd pdb vcm 0 vdda cds
 XSH vdda 0 out_a out sh shb sh
 
 .options method=gear reltol=1e-4

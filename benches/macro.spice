@@ -19,7 +19,7 @@ ACLK [clk] [d_clk] clk_in
 VRSTN rstn 0 pwl(0 0 1025n 0 1026n {vddl})
 
 * the macro
-XCOL vdda vddl 0 col vcm vth out dec p1 p2 g1 az ref lat sh pd column
+XCOL vdda vddl 0 col vcm vth vtst out dec p1 p2 g1 az ref lat sh pd tst column
 
 * DEC's load: sg13g2_dfrbp_1's D input (XN0, XP1 gates) and 5 fF of wire
 XFDN fdb dec 0 0 sg13_lv_nmos w=0.42u l=0.13u
@@ -28,16 +28,16 @@ CFDB fdb 0 2f
 CDECW dec 0 5f
 
 * sequencer in Icarus: one vector each way, most significant bit first;
-* the including deck drives pdin and rowstart
+* the including deck drives pdin, rowstart, gmode0, gmode1, calin and vtst
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 .model seq_out dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=0.5n t_fall=0.5n)
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
-ASEQIN [dec rowstart pdin rstn] [d_dec d_rs d_pd d_rstn] seq_in
-ASEQ [d_dec d_rs d_pd d_rstn d_clk]
-+ [d_miss d_ready d_valid d_gain d_ptx d_prst d_pd_a d_sh d_lat d_ref d_az d_g1 d_p2 d_p1]
+ASEQIN [calin gmode1 gmode0 dec rowstart pdin rstn] [d_cal d_gm1 d_gm0 d_dec d_rs d_pd d_rstn] seq_in
+ASEQ [d_cal d_gm1 d_gm0 d_dec d_rs d_pd d_rstn d_clk]
++ [d_ovr d_tst d_miss d_ready d_valid d_gain d_ptx d_prst d_pd_a d_sh d_lat d_ref d_az d_g1 d_p2 d_p1]
 + null seq_model
-ASEQOUT [d_miss d_ready d_valid d_gain d_pd_a d_sh d_lat d_ref d_az d_g1 d_p2 d_p1]
-+ [miss ready valid gain pd sh lat ref az g1 p2 p1] seq_out
+ASEQOUT [d_ovr d_tst d_miss d_ready d_valid d_gain d_pd_a d_sh d_lat d_ref d_az d_g1 d_p2 d_p1]
++ [ovr tst miss ready valid gain pd sh lat ref az g1 p2 p1] seq_out
 
 * row driver at 3.6 V; pixel supplies
 .model row_drv dac_bridge(out_low=0 out_high={3.6 + 0} out_undef=0 t_rise=2n t_fall=2n)

@@ -33,7 +33,8 @@ VSH  sh  0 pwl(0 0 {tl+61*tc} 0 {tl+61*tc+1n} {vddl} {tl+101*tc} {vddl} {tl+101*
 * PD high for the first microsecond, arming the bias start-up
 VPD  pd  0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
 
-XCOL vdda vddl 0 col vcm vth out dec p1 p2 g1 az ref lat sh pd column
+* TST open, VTST on VCM
+XCOL vdda vddl 0 col vcm vth vcm out dec p1 p2 g1 az ref lat sh pd 0 column
 CDEC dec 0 10f $ DEC: a flop input and wire
 
 .options method=gear reltol=1e-4

@@ -1,5 +1,5 @@
 * Switched-capacitor CDS stage
-.subckt cds VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB IB_BN IB_BP PD PDB
+.subckt cds VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB IB_BN IB_BP PD PDB VTST TST TSTB
 
 * OTA: INP on VCM, SUM inverting
 XOTA VDDA VSS VCM SUM OUT_A IB IB_BN IB_BP PD PDB ota
@@ -15,6 +15,12 @@ XMP1E OUT_A P1B OUT_A VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half-size dummy
 * P2: transmission gate, column 0.3 to 1.7 V
 XMP2N COL P2  CIN VSS  sg13_hv_nmos w=1u l=0.45u ng=1 $ under 4 kohm: tau ~3 ns on Cin's 0.8 pF; the 2 pF column is slower
 XMP2P COL P2B CIN VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+
+* TST: transmission gate, VTST to COL for a calibration row. The bank turns
+* the column load off then, so it carries no DC current and its resistance,
+* which moves 15 to 20 % over 1.1 to 1.6 V, cannot bend the known input (R30)
+XMTN COL TST  VTST VSS  sg13_hv_nmos w=1u l=0.45u ng=1 $ as P2: under 4 kohm, COL and Cin (2.8 pF) in ~11 ns
+XMTP COL TSTB VTST VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 
 * G1: transmission gate, C7's far plate to OUT_A (0.9 to 2.0 V)
 * dummies on C7B only (16 mV at OUT_A without). Each turns on after its main

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 module seq_cosim (
     // one vector each way: the bit index alone fixes the bridge's port order
-    input  logic [4:0]  vin,
-    output logic [13:0] vout
+    input  logic [7:0]  vin,
+    output logic [15:0] vout
 );
   seq u_seq (
       .clk      (vin[0]),
@@ -11,6 +11,8 @@ module seq_cosim (
       .pd       (vin[2]),
       .row_start(vin[3]),
       .dec      (vin[4]),
+      .gmode    (vin[6:5]),
+      .cal      (vin[7]),
       .p1       (vout[0]),
       .p2       (vout[1]),
       .g1       (vout[2]),
@@ -24,6 +26,8 @@ module seq_cosim (
       .gain     (vout[10]),
       .valid    (vout[11]),
       .ready    (vout[12]),
-      .miss     (vout[13])
+      .miss     (vout[13]),
+      .tst      (vout[14]),
+      .ovr      (vout[15])
   );
 endmodule

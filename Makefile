@@ -9,9 +9,16 @@ RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
-.PHONY: build sim test lint seq-reset seq-bench flow mc fpn-known plots crossings cpu clean
+.PHONY: path build sim test lint seq-reset seq-bench flow mc fpn-known plots crossings cpu clean
 
-build: build/rtl/seq_cosim.vvp $(LAYOUTS)
+build: path build/rtl/seq_cosim.vvp $(LAYOUTS)
+
+# ngspice lower-cases d_cosim's path: refuse a checkout it would break
+path:
+	@if printf '%s' "$(CURDIR)" | LC_ALL=C grep -q '[A-Z]'; then \
+	  echo "build: $(CURDIR) has capitals; ngspice lower-cases the co-simulation path" \
+	    "($(CURDIR)/build/rtl/seq_cosim.vvp), so check the project out under a lower-case path" >&2; \
+	  exit 1; fi
 
 build/rtl/seq_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)

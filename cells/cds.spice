@@ -62,7 +62,10 @@ XMCLP OUT_A CLP CLT VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 * 1.5 pF: 2 pF cut reset noise, but OUT_A recovered from VDDA in 1.6 us at ss_cold_hi
 XCL CLT VSS cap_cmim w=31.6u l=31.6u $ 1.5 fF/um2 x 999 um2 + 40 aF/um x 126 um
 
-* wire loads until extracted
-CWSUM SUM VSS 50f $ wire load
-CWOUT OUT_A VSS 20f $ wire load
+* wires between the blocks, until the slice draws them: an allowance for
+* the runs from the switches to the array and the OTA. The OTA's and the
+* array's own wiring comes with their extraction; SUM to OUT_A coupling
+* (0.1 % of gain a 0.1 fF) is in neither
+CWSUM SUM VSS 50f $ allowance: switches, array and OTA input
+CWOUT OUT_A VSS 20f $ allowance: OTA output to the switches and CL
 .ends cds

@@ -16,7 +16,7 @@ set_load 0.01 [all_outputs]
 # budgets from the mean clock arrival
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set sync_in [get_ports {pd row_start}]
+set sync_in [get_ports {pd row_start gmode* cal}]
 set async_in [get_ports {dec rst_n}]
 set_input_delay {*}$outside -max 10 $sync_in
 set_input_delay {*}$outside -min 0 $sync_in

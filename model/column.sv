@@ -14,6 +14,8 @@ module column #(
 ) (
     input  real  col,
     input  real  vcm,
+    input  logic tst,
+    input  real  vtst,
     // phases, 1 = closed
     input  logic p1,
     input  logic p2,
@@ -36,22 +38,24 @@ module column #(
 );
 
   real vr, vs, vr_cmp;   // reset level, signal level, comparator's sample
+  real cin;
+  always @* cin = tst ? vtst : col;
   real g, vos, tau, t0;
   logic amp;             // amplify phase running
 
   // comparator: sample at AZ's end, decide at LAT
   // with REF off, Cr stays on VTH and the threshold is zero
-  always @(negedge az) vr_cmp <= col;
+  always @(negedge az) vr_cmp <= cin;
   always @(posedge lat or posedge az or posedge pd_a)
     if (az || pd_a) dec <= 1'b0;
-    else dec <= #(TDEC) (vr_cmp - col) < (ref_on ? THR : 0.0);
+    else dec <= #(TDEC) (vr_cmp - cin) < (ref_on ? THR : 0.0);
 
   // CDS: VR frozen on Cin when P2 opens, VS read when it closes again
-  always @(negedge p2) vr <= col;
+  always @(negedge p2) vr <= cin;
   always @(posedge p2 or posedge p1 or posedge pd_a)
     if (p1 || pd_a) amp <= 1'b0;
     else begin
-      vs  <= col;
+      vs  <= cin;
       g   <= g1 ? G1 : G8;
       vos <= g1 ? VOS1 : VOS8;
       tau <= g1 ? TAU1 : TAU8;

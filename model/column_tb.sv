@@ -10,6 +10,9 @@ module column_tb #(
     parameter real TAU1 = 40.0
 );
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b1, row_start = 1'b0;
+  logic [1:0] gmode = 2'b00;  // adaptive rows
+  logic cal = 1'b0, tst, ovr;
+  real vtst = 1.6;
   logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss;
   logic dec, g8_held;
   real col = 1.6, vcm = 0.9, out_a, out, yc;
@@ -21,7 +24,7 @@ module column_tb #(
 
   seq u_seq (.*);
   column #(.G8(G8), .G1(G1), .VOS8(VOS8), .VOS1(VOS1), .THR(THR), .TAU8(TAU8), .TAU1(TAU1))
-    u_col (.col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+    u_col (.col, .vcm, .tst, .vtst, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
            .eg8(0.0), .eo8(0.0), .eg1(0.0), .eo1(0.0),
            .out_a, .out, .dec, .g8_held, .yc);
 

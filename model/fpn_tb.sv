@@ -25,6 +25,9 @@ module fpn_tb #(
   real xe1[NE] = '{0.120, 0.200, 0.400, 0.600, 0.800};
 
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b1, row_start = 1'b0;
+  logic [1:0] gmode = 2'b00;  // adaptive rows
+  logic cal = 1'b0, tst, ovr;
+  real vtst = 1.6;
   logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss;
   logic dec, g8_held;
   real col = VR, vcm = VCM, out_a, out, yc;
@@ -37,7 +40,7 @@ module fpn_tb #(
 
   seq u_seq (.*);
   column #(.G8(G8), .G1(G1), .VOS8(VOS8), .VOS1(VOS1))
-    u_col (.col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+    u_col (.col, .vcm, .tst, .vtst, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
            .eg8, .eo8, .eg1, .eo1,
            .out_a, .out, .dec, .g8_held, .yc);
 

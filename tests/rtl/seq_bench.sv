@@ -8,31 +8,42 @@ module seq_bench;
   localparam int ROW_OVER = 104;   // count that ends a row
   localparam int STREAM = 12000;   // clocks of the random request stream
   localparam int WATCHDOG = 100000;  // clocks before the bench gives up
+  localparam real TDEC = 20.0;     // model's DEC after LAT, ns
+  // bench delays on DEC: LAT rises at count 55's edge, count 57's is 100 ns on
+  localparam int NDLY = 4;
+  real dec_dlys[NDLY] = '{1.0, 70.0, 90.0, 140.0};  // DEC at 21, 90, 110, 160 ns
+  localparam real LATE = 100.0 - TDEC;              // a longer delay misses count 57
 
   typedef enum int {R_OFF, R_WAKE, R_IDLE, R_ROW} rstate_t;
 
-  logic clk = 1'b0, rst_n = 1'b1, pd = 1'b1, row_start = 1'b0;
-  logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss;
-  logic dec, g8_held;
-  real col = 1.6, vcm = VCM, out_a, out, yc;
+  logic clk = 1'b0, rst_n = 1'b1, pd = 1'b1, row_start = 1'b0, cal = 1'b0;
+  logic [1:0] gmode = 2'b00;
+  logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss, tst, ovr;
+  logic dec, dec_m, g8_held;
+  real col = 1.6, vtst = 1.6, vcm = VCM, out_a, out, yc;
+  real dec_dly = 1.0;             // this row's delay on DEC, ns
 
   int unsigned failures = 0;
   int unsigned edge_no = 0;       // CLK rising edges so far
   bit checking = 1'b0;
 
   always #25 clk = ~clk;
-  always @(posedge clk) edge_no++;
 
   seq u_seq (
-      .clk, .rst_n, .pd, .row_start, .dec,
+      .clk, .rst_n, .pd, .row_start, .dec, .gmode, .cal,
       .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
-      .pix_rst, .pix_tx, .gain, .valid, .ready, .miss
+      .pix_rst, .pix_tx, .gain, .valid, .ready, .miss, .tst, .ovr
   );
-  column #(.THR(THR)) u_col (
-      .col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+  column #(.THR(THR), .TDEC(TDEC)) u_col (
+      .col, .vcm, .tst, .vtst, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
       .eg8(0.0), .eo8(0.0), .eg1(0.0), .eo1(0.0),
-      .out_a, .out, .dec, .g8_held, .yc
+      .out_a, .out, .dec(dec_m), .g8_held, .yc
   );
+
+  // DEC reaches the sequencer late by the row's delay
+  /* verilator lint_off ZERODLY */
+  always @(dec_m) dec <= #(dec_dly) dec_m;
+  /* verilator lint_on ZERODLY */
 
   task automatic fail(string what);
     failures++;
@@ -47,17 +58,24 @@ module seq_bench;
     return s;
   endfunction
 
-  // ---- pixel: VR through reset, VS once PIX_TX opens ----------------------
+  // ---- row input: a pixel, or VTST in a calibration row ---------------------
   localparam int NFIXED = 12;
   real fixed_drop[NFIXED] = '{0.0, 0.020, 0.050, 0.095, 0.105, 0.300, 0.500, 1.000,
                               1.300, 0.011, 0.099, 0.700};
   real px_vr = 1.6, px_vs = 1.6;
   int unsigned px_rows = 0;
   logic [31:0] px_s = 32'h0BAD_5EED;
+  real next_drop = -1.0;          // a directed case's drop, once
+  real next_dly = -1.0;           // a directed case's DEC delay, once
+  bit rand_dly = 1'b0;            // the stream's rows draw a DEC delay
 
-  always @(posedge pix_rst) begin
+  // pick the row's drop and DEC delay at its first edge
+  task automatic new_row_input();
     real drop;
-    if (px_rows < NFIXED) drop = fixed_drop[px_rows];
+    if (next_drop >= 0.0) begin
+      drop = next_drop;
+      next_drop = -1.0;
+    end else if (px_rows < NFIXED) drop = fixed_drop[px_rows];
     else begin
       // 0 to 1.3 V in 1 mV steps, kept 2 mV clear of the threshold
       px_s = xs(px_s);
@@ -67,24 +85,38 @@ module seq_bench;
     px_s = xs(px_s);
     px_vr = 1.5 + real'(px_s % 201) / 1000.0;
     px_vs = px_vr - drop;
-    col = px_vr;
     px_rows++;
-  end
+    if (next_dly >= 0.0) begin
+      dec_dly = next_dly;
+      next_dly = -1.0;
+    end else if (rand_dly) begin
+      px_s = xs(px_s);
+      dec_dly = dec_dlys[px_s % NDLY];
+    end else dec_dly = 1.0;
+  endtask
+
+  always @(posedge pix_rst) col = px_vr;
   always @(posedge pix_tx) col = px_vs;
 
   // ---- observed counts ------------------------------------------------------
   int unsigned n_req = 0;       // ROW_STARTs sampled outside reset
-  int unsigned n_rows = 0;      // rows served: PIX_RST rising
+  int unsigned n_rows = 0;      // rows served: the sequencer's count 0 in a row
+  int unsigned n_pix = 0;       // PIX_RST rising
   int unsigned n_miss = 0;      // clocks with MISS high
   int unsigned n_held = 0;      // rows that reached VALID
   int unsigned row_edge = 0;    // edge of the last row start
   int unsigned n_cmp = 0;       // clocks compared
   bit live = 1'b0;              // the last edge was outside reset
 
-  always @(posedge pix_rst) begin
-    n_rows++;
-    row_edge = edge_no;
+  // a row served: the sequencer's count 0 in a row, seen at the next edge
+  always @(posedge clk) begin
+    edge_no++;
+    if (u_seq.state == u_seq.S_ROW && u_seq.cnt == 7'd0) begin
+      n_rows++;
+      row_edge = edge_no - 1;
+    end
   end
+  always @(posedge pix_rst) n_pix++;
   always @(posedge miss) if (!live) fail("MISS rose at an edge inside reset");
 
   // ---- reference: the architecture's rules, edge by edge ---------------------
@@ -92,13 +124,25 @@ module seq_bench;
   int m_n = 0;                  // row count, or wake-up count
   bit m_pend = 1'b0, m_owe = 1'b0, m_miss = 1'b0, m_valid = 1'b0, m_gain = 1'b0, m_g8 = 1'b0;
   bit m_r1 = 1'b0, m_r2 = 1'b0; // the two release flops
+  // a request's mode: the row's, and the one waiting through wake-up
+  logic [1:0] m_gm = 2'b00, m_pgm = 2'b00;
+  bit m_cal = 1'b0, m_pcal = 1'b0;
+  bit m_dec57 = 1'b0, m_over = 1'b0, m_ovr = 1'b0;
+  int unsigned n_cal_rows = 0;  // calibration rows started
   int unsigned cov_wake_extra = 0, cov_last_two = 0, cov_pd_two = 0, cov_pd_pend = 0;
   int unsigned cov_row_miss = 0, cov_off_miss = 0, cov_wake_served = 0;
+  int unsigned cov_mode[8] = '{0, 0, 0, 0, 0, 0, 0, 0};  // rows held, by {CAL, GMODE}
+  int unsigned cov_late = 0, cov_late_g1 = 0; // held rows with DEC past count 57
 
-  task automatic start_row();
+  task automatic start_row(input logic [1:0] gm, input bit c);
     m_state = R_ROW;
     m_n = 0;
     m_pend = 1'b0;
+    m_gm = gm;
+    m_cal = c;
+    if (c) n_cal_rows++;
+    new_row_input();
+    vtst = px_vr;  // the bank's test line at the reset level
   endtask
 
   always @(posedge clk or negedge rst_n) begin
@@ -106,11 +150,14 @@ module seq_bench;
       m_r1 = 1'b0; m_r2 = 1'b0; live = 1'b0;
       m_state = R_OFF; m_n = 0; m_pend = 1'b0; m_owe = 1'b0;
       m_miss = 1'b0; m_valid = 1'b0; m_gain = 1'b0; m_g8 = 1'b0;
+      m_gm = 2'b00; m_cal = 1'b0; m_pgm = 2'b00; m_pcal = 1'b0; m_over = 1'b0; m_ovr = 1'b0;
     end else if (!m_r2) begin
-      // release: two edges still in reset, requests ignored
-      live = 1'b0;
+      // release: two edges still in reset, each request missed
+      live = 1'b1;
       m_r2 = m_r1; m_r1 = 1'b1;
-      m_miss = 1'b0;
+      if (row_start) n_req++;
+      m_miss = row_start;
+      m_owe = 1'b0;
     end else begin
       int lost;
       live = 1'b1;
@@ -122,35 +169,44 @@ module seq_bench;
         if (row_start && m_pend) cov_pd_two++;
         else if (m_pend) cov_pd_pend++;
         else if (row_start) cov_off_miss++;
-        m_state = R_OFF; m_n = 0; m_pend = 1'b0; m_valid = 1'b0;
+        m_state = R_OFF; m_n = 0; m_pend = 1'b0; m_valid = 1'b0; m_ovr = 1'b0; m_cal = 1'b0;
       end else begin
         case (m_state)
           R_OFF: begin
             m_state = R_WAKE; m_n = 0; m_pend = row_start;
+            m_pgm = gmode; m_pcal = cal;
           end
           R_WAKE: begin
             if (m_n == W - 1) begin
               // this edge is wake-up count W: READY, or the request served
+              // with the mode it came with
               if (m_pend && row_start) begin lost = 1; cov_last_two++; end
-              if (m_pend || row_start) begin start_row(); cov_wake_served++; end
+              if (m_pend) begin start_row(m_pgm, m_pcal); cov_wake_served++; end
+              else if (row_start) begin start_row(gmode, cal); cov_wake_served++; end
               else m_state = R_IDLE;
             end else begin
               m_n++;
               if (row_start && m_pend) begin lost = 1; cov_wake_extra++; end
-              else if (row_start) m_pend = 1'b1;
+              else if (row_start) begin m_pend = 1'b1; m_pgm = gmode; m_pcal = cal; end
             end
           end
-          R_IDLE: if (row_start) start_row();
+          R_IDLE: if (row_start) start_row(gmode, cal);
           R_ROW: begin
             if (m_n == ROW_OVER - 1) begin
-              if (row_start) start_row();
-              else m_state = R_IDLE;
+              if (row_start) start_row(gmode, cal);
+              else begin m_state = R_IDLE; m_cal = 1'b0; end
             end else begin
               m_n++;
               if (row_start) begin lost = 1; cov_row_miss++; end
-              if (m_n == 59) m_g8 = (px_vr - px_vs) < THR;
-              if (m_n == 61) m_valid = 1'b0;
-              if (m_n == 101) begin m_valid = 1'b1; m_gain = m_g8; end
+              // the decision is DEC as it stands at count 57's edge
+              if (m_n == 45) vtst = px_vs;  // the known input, before count 50
+              if (m_n == 57) m_dec57 = dec;
+              if (m_n == 59) begin
+                m_g8 = (m_gm == 2'b01) ? 1'b0 : (m_gm == 2'b10) ? 1'b1 : m_dec57;
+                m_over = (m_gm == 2'b10) && !m_dec57;
+              end
+              if (m_n == 61) begin m_valid = 1'b0; m_ovr = 1'b0; end
+              if (m_n == 101) begin m_valid = 1'b1; m_gain = m_g8; m_ovr = m_over; end
             end
           end
         endcase
@@ -163,33 +219,34 @@ module seq_bench;
   end
 
   // outputs that the reference asks for
-  localparam int NO = 14;
+  localparam int NO = 16;
   string onames[NO] = '{"P1", "P2", "G1", "AZ", "REF", "LAT", "SH", "PD_A",
-                        "PIX_RST", "PIX_TX", "GAIN", "VALID", "READY", "MISS"};
+                        "PIX_RST", "PIX_TX", "GAIN", "VALID", "READY", "MISS", "TST", "OVR"};
 
   function automatic logic [NO-1:0] expected();
-    logic e_p1, e_p2, e_g1, e_az, e_ref, e_lat, e_sh, e_pda, e_prst, e_ptx, e_rdy;
+    logic e_p1, e_p2, e_g1, e_az, e_ref, e_lat, e_sh, e_pda, e_prst, e_ptx, e_rdy, e_tst;
     int n;
     n = m_n;
     // power-down, reset and wake-up
     e_p1 = 1; e_g1 = 1; e_az = 1; e_p2 = 0; e_sh = 0; e_lat = 0; e_ref = 0;
-    e_prst = 0; e_ptx = 0; e_rdy = 0;
+    e_prst = 0; e_ptx = 0; e_rdy = 0; e_tst = 0;
     e_pda = (m_state == R_OFF);
     if (m_state == R_IDLE) begin
       e_p2 = 1; e_rdy = 1;
     end else if (m_state == R_ROW) begin
-      e_prst = n < 10;                    // on at 0, off at 10
+      e_prst = n < 10 && !m_cal;          // on at 0, off at 10; none in calibration
       e_p1 = n < 30 || n >= 102;          // off at 30, back at 102
       e_az = e_p1;
       e_p2 = n < 31 || n >= 61;           // off at 31, on at 61
-      e_ptx = n >= 32 && n < 42;          // 32 to 42
+      e_ptx = n >= 32 && n < 42 && !m_cal; // 32 to 42
+      e_tst = m_cal;                      // the whole calibration row
       e_ref = n >= 50 && n < 60;          // on at 50, off at 60
       e_lat = n >= 55 && n < 60;          // on at 55, off at 60
       e_g1 = n < 59 || n >= 102 || !m_g8; // off at 59 if gain 8
       e_sh = n >= 61 && n < 101;          // on at 61, off at 101
     end
     return {e_p1, e_p2, e_g1, e_az, e_ref, e_lat, e_sh, e_pda, e_prst, e_ptx,
-            m_gain, m_valid, e_rdy, m_miss};
+            m_gain, m_valid, e_rdy, m_miss, e_tst, m_ovr};
   endfunction
 
   function automatic string where();
@@ -203,7 +260,7 @@ module seq_bench;
 
   // compare every output once a clock, half a clock after the edge
   wire [NO-1:0] outs = {p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx,
-                        gain, valid, ready, miss};
+                        gain, valid, ready, miss, tst, ovr};
   always @(negedge clk) if (checking) begin
     logic [NO-1:0] e;
     e = expected();
@@ -217,20 +274,31 @@ module seq_bench;
     // held sample: gain, decision and OUT
     if (m_state == R_ROW && m_n == 101) begin
       real drop, want;
-      bit g8;
+      bit g8, adaptive, late;
       drop = px_vr - px_vs;
-      g8 = drop < THR;
+      adaptive = m_gm == 2'b00 || m_gm == 2'b11;
+      late = dec_dly > LATE;
+      g8 = m_g8;
       want = VCM + (g8 ? 8.0 : 1.0) * drop;
       n_held++;
-      if (gain !== g8)
-        fail($sformatf("row with drop %.4f V: GAIN %b, expected %b", drop, gain, g8));
-      if (gain !== dec)
+      cov_mode[{m_cal, m_gm}]++;
+      if (late) cov_late++;
+      if (late && adaptive && drop < THR) cov_late_g1++;
+      // adaptive, DEC in time: the gain follows the drop and the model's DEC
+      if (adaptive && !late && gain !== (drop < THR))
+        fail($sformatf("row with drop %.4f V: GAIN %b, expected %b", drop, gain, drop < THR));
+      if (adaptive && !late && gain !== dec)
         fail($sformatf("row with drop %.4f V: GAIN %b, model's DEC %b", drop, gain, dec));
+      // forced gain 8: OVR exactly when the drop is above the threshold (DEC in time)
+      if (m_gm == 2'b10 && !late && ovr !== (drop >= THR))
+        fail($sformatf("gain-8 row with drop %.4f V: OVR %b", drop, ovr));
       if (g8_held !== g8)
         fail($sformatf("row with drop %.4f V: model held gain-8 flag %b, expected %b",
                        drop, g8_held, g8));
-      if (out > want + TOL || out < want - TOL)
-        fail($sformatf("row with drop %.4f V: OUT %.6f V, expected %.6f V", drop, out, want));
+      // an over-range row may be clipped, never above its line
+      if (m_over ? out > want + TOL : (out > want + TOL || out < want - TOL))
+        fail($sformatf("row with drop %.4f V, GMODE %b, CAL %b: OUT %.6f V, expected %.6f V",
+                       drop, m_gm, m_cal, out, want));
     end
   end
 
@@ -248,6 +316,15 @@ module seq_bench;
     row_start = r;
     @(negedge clk);
     #1;
+  endtask
+
+  // a request with its mode; the mode pins then take other values
+  task automatic cyc_m(input logic p, input logic [1:0] gm, input logic c);
+    gmode = gm;
+    cal = c;
+    cyc(p, 1'b1);
+    gmode = ~gm;
+    cal = ~c;
   endtask
 
   task automatic run(input int k);
@@ -344,16 +421,28 @@ module seq_bench;
     cyc(pd, 1'b0);
     cyc(pd, 1'b1);
     #10 rst_n = 1'b1;
-    @(negedge clk);      // release edge 1, a request held high: still reset
-    cyc(pd, 1'b1);       // release edge 2: still reset
-    if (n_miss != m0) fail($sformatf("%s: MISS during reset", name));
-    if (n_req != c_req) fail($sformatf("%s: a request counted inside reset", name));
+    @(negedge clk);      // release edge 1, a request held high: missed
+    cyc(pd, 1'b1);       // release edge 2: missed
+    if (n_miss - m0 != 2) fail($sformatf("%s: %0d MISS in the release, expected 2", name, n_miss - m0));
     row_start = 1'b0;
-    case_end(0, 0);
+    case_end(0, 2);
     to_idle();
   endtask
 
   int unsigned row_counts[7] = '{5, 31, 56, 59, 62, 101, 103};
+
+  // one row in a mode, from idle: drop in V, DEC's delay in ns
+  task automatic mode_row(input logic [1:0] gm, input logic c, input real drop, input real dly,
+                          input string what);
+    int unsigned e0;
+    to_idle();
+    case_begin($sformatf("GMODE %b, CAL %b, %s", gm, c, what));
+    next_drop = drop;
+    next_dly = dly;
+    cyc_m(1'b0, gm, c); e0 = edge_no;
+    run(ROW_OVER - 1);
+    case_end(1, 0, e0);
+  endtask
 
   initial begin
     int unsigned e0, s_req, s_rows, s_miss;
@@ -494,8 +583,47 @@ module seq_bench;
       reset_case($sformatf("row count %0d", row_counts[i]));
     end
 
+    // every mode: a small and a large drop
+    for (int m = 0; m < 8; m++) begin
+      mode_row(2'(m), m[2], 0.050, 1.0, "50 mV");
+      mode_row(2'(m), m[2], 0.500, 1.0, "500 mV");
+    end
+    // R5: DEC before count 57 serves, after it falls back to gain 1
+    foreach (dec_dlys[i]) begin
+      mode_row(2'b00, 1'b0, 0.050, dec_dlys[i], $sformatf("50 mV, DEC %0.0f ns late", dec_dlys[i]));
+      mode_row(2'b10, 1'b1, 0.050, dec_dlys[i], $sformatf("50 mV, DEC %0.0f ns late", dec_dlys[i]));
+    end
+    // a forced gain-8 row on a large drop, then a row that must recover
+    to_idle();
+    case_begin("forced gain 8 on 1.0 V, then an adaptive 20 mV row");
+    next_drop = 1.0;
+    cyc_m(1'b0, 2'b10, 1'b0);
+    run(ROW_OVER - 1);
+    next_drop = 0.020;
+    cyc_m(1'b0, 2'b00, 1'b0); e0 = edge_no;
+    run(ROW_OVER - 1);
+    case_end(2, 0, e0);
+    // a calibration request waits through wake-up with its mode
+    to_off();
+    case_begin("a calibration request at gain 1 through wake-up");
+    next_drop = 0.500;
+    cyc_m(1'b0, 2'b01, 1'b1); e0 = edge_no;
+    run(W + ROW_OVER);
+    case_end(1, 0, e0 + W);
+    to_off();
+    case_begin("a gain-8 request during wake-up, other modes after it");
+    cyc(1'b0, 1'b0); e0 = edge_no;
+    run(9);
+    next_drop = 0.300;
+    cyc_m(1'b0, 2'b10, 1'b0);
+    run(5);
+    cyc_m(1'b0, 2'b01, 1'b1);
+    run(W);
+    case_end(1, 1, e0 + W);
+
     // scoreboard over a seeded random request stream
     to_off();
+    rand_dly = 1'b1;
     s_req = n_req; s_rows = n_rows; s_miss = n_miss;
     cov0 = '{cov_wake_extra, cov_last_two, cov_pd_two, cov_pd_pend, cov_row_miss,
              cov_off_miss, cov_wake_served};
@@ -526,6 +654,9 @@ module seq_bench;
       end
       s = xs(s);
       r = (s % rate) == 0;
+      // each clock a new mode on the pins: only a request's counts
+      gmode = s[9:8];
+      cal = s[10];
       cyc(p, r);
     end
     cyc(1'b0, 1'b0);
@@ -549,6 +680,14 @@ module seq_bench;
              cov[0], cov[1], cov[2], cov[3], cov[4], cov[5], cov[6]);
     foreach (cov[i])
       if (cov[i] == 0) fail($sformatf("stream cover: case %0d never reached", i));
+    $display("mode cover (rows held, CAL GMODE 000 to 111): %0d %0d %0d %0d %0d %0d %0d %0d; DEC past count 57: %0d, of them adaptive below the threshold %0d",
+             cov_mode[0], cov_mode[1], cov_mode[2], cov_mode[3], cov_mode[4], cov_mode[5],
+             cov_mode[6], cov_mode[7], cov_late, cov_late_g1);
+    foreach (cov_mode[i])
+      if (cov_mode[i] == 0) fail($sformatf("mode cover: CAL GMODE %b never held", 3'(i)));
+    if (cov_late_g1 == 0) fail("cover: no adaptive row with a late DEC");
+    if (n_pix + n_cal_rows != n_rows)
+      fail($sformatf("%0d PIX_RST and %0d calibration rows against %0d rows", n_pix, n_cal_rows, n_rows));
     $display("checked: %0d cases, %0d clocks, %0d held rows, %0d requests in all",
              n_cases, n_cmp, n_held, n_req);
     $display("failures = %0d", failures);

@@ -1,16 +1,19 @@
 // Sequencer reset test
 `timescale 1ns / 1ps
 module seq_reset_tb;
-  logic clk = 1'b0, rst_n, pd, row_start, dec;
-  logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss;
+  logic clk = 1'b0, rst_n, pd, row_start, dec, cal;
+  logic [1:0] gmode;
+  logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss, tst, ovr;
   int unsigned x_outputs = 0, samples = 0;
+  bit released = 1'b0;  // past the first release: every edge is checked
   int unsigned stops[7] = '{5, 31, 56, 59, 62, 101, 103};
 
   seq dut (.*);
 
   always #25 clk = ~clk;
 
-  wire [13:0] outs = {p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss};
+  wire [15:0] outs = {p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, gain, valid, ready, miss,
+                     tst, ovr};
 
   task automatic check(string where);
     samples++;
@@ -19,6 +22,9 @@ module seq_reset_tb;
       $display("unknown output %b %s at %0t", outs, where, $time);
     end
   endtask
+
+  // every edge after the first release, 1 ns later
+  always @(posedge clk) if (released) #1 check("an edge");
 
   // reset mid-phase, then check every output
   task automatic reset_now(string where);
@@ -33,12 +39,13 @@ module seq_reset_tb;
 
   initial begin
     // power-up: inputs and registers unknown
-    rst_n = 1'bx; pd = 1'bx; row_start = 1'bx; dec = 1'bx;
+    rst_n = 1'bx; pd = 1'bx; row_start = 1'bx; dec = 1'bx; gmode = 2'bxx; cal = 1'bx;
     #13 rst_n = 1'b0;
     #1 check("power-up, reset asserted");
-    pd = 1'b1; row_start = 1'b0; dec = 1'b0;
+    pd = 1'b1; row_start = 1'b0; dec = 1'b0; gmode = 2'b00; cal = 1'b0;
     repeat (3) @(posedge clk);
     #10 rst_n = 1'b1;
+    released = 1'b1;
     repeat (4) @(posedge clk);
     #1 check("power-up, released into power-down");
     // power-down
@@ -55,7 +62,12 @@ module seq_reset_tb;
       int unsigned n;
       n = stops[i];
       repeat (70) @(posedge clk);
-      @(negedge clk) row_start = 1'b1;
+      // each mode in turn: calibration rows at forced gains among them
+      @(negedge clk) begin
+        row_start = 1'b1;
+        gmode = 2'(i);
+        cal = i[0] ^ i[2];
+      end
       @(negedge clk) row_start = 1'b0;
       repeat (n) @(posedge clk);
       dec = n[0];

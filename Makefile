@@ -9,7 +9,7 @@ RTL := rtl/seq.sv rtl/seq_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/ota.gds build/gds/caparray.gds
 
-.PHONY: path build sim test lint seq-reset seq-bench flow mc fpn-known plots crossings cpu clean
+.PHONY: path build sim test lint seq-reset seq-bench flow mc psrr timing fpn-known plots crossings cpu clean
 
 build: path build/rtl/seq_cosim.vvp $(LAYOUTS)
 
@@ -81,6 +81,17 @@ mc: build
 	set -o pipefail; signoff sim tests/cases/mc.toml model_mc --corner typical --samples 0 --out build/mc/sim | tee build/mc/run.log
 	@test -s build/mc/mc.csv && test -s build/mc/summary.txt
 	@grep -q 'run twice: identical' build/mc/summary.txt && ! grep -q failed build/mc/mc.csv
+
+# a VDDA step of 100 mV during the transfer, typical
+psrr: build
+	@rm -rf build/psrr; mkdir -p build/psrr
+	set -o pipefail; signoff sim tests/cases/psrr.toml column_psrr --corner typical --samples 0 \
+	  --out build/psrr/sim | tee build/psrr/run.log
+	@grep -q 'psrr_step_db=' build/psrr/run.log
+
+# the datasheet's timing diagrams, from the sequencer
+timing:
+	python3 doc/timing.py
 
 # calibration with no noise: gain 8 +1 %, 5 mV; gain 1 -1 %, -4 mV
 fpn-known:

@@ -22,7 +22,7 @@ VSEL sel 0 {3.6 + 0}
 XPIX vpix vrst 0 sel pix_rst pix_tx col pixel drop=0.5 load=1
 
 .options method=gear reltol=1e-4
-.save i(vdda) v(out)
+.save i(vdda) i(vddl) i(vcm) i(vth) v(out)
 * steps of at most 10 ns: iact as with 1 ns steps (51.88 uA, typical,
 * with the 1 ns-edged clock)
 .tran 1n {t0+2*tr} 0 10n uic
@@ -32,5 +32,24 @@ run
 meas tran iavg avg i(vdda) from=9.5u to=14.7u
 let iact = -iavg * 1e6
 echo "iact_ua = $&iact"
+* VDDL: the nine shifters' input stages (the sequencer's cells are not in the deck)
+meas tran ilavg avg i(vddl) from=9.5u to=14.7u
+let iddl = -ilavg * 1e6
+echo "iddl_shifters_ua = $&iddl"
+* the bank's lines: mean current and the largest pull over the row
+meas tran icm avg i(vcm) from=9.5u to=14.7u
+meas tran icmx max i(vcm) from=9.5u to=14.7u
+meas tran icmn min i(vcm) from=9.5u to=14.7u
+meas tran ith avg i(vth) from=9.5u to=14.7u
+meas tran ithx max i(vth) from=9.5u to=14.7u
+meas tran ithn min i(vth) from=9.5u to=14.7u
+let vcm_avg_na = icm * 1e9
+let vcm_peak_ua = max(abs(icmx), abs(icmn)) * 1e6
+let vth_avg_na = ith * 1e9
+let vth_peak_ua = max(abs(ithx), abs(ithn)) * 1e6
+echo "vcm_avg_na = $&vcm_avg_na"
+echo "vcm_peak_ua = $&vcm_peak_ua"
+echo "vth_avg_na = $&vth_avg_na"
+echo "vth_peak_ua = $&vth_peak_ua"
 .endc
 .end

@@ -4,7 +4,9 @@
 .include benches/pixel.spice
 
 * power-up from 0 V: decks run uic, no .op of latches and boosters
-VDDA vdda 0 pwl(0 0 0.5u {vdd})
+* a deck may step VDDA by vdda_step at t_step (column_psrr)
+.param vdda_step=0 t_step=1
+VDDA vdda 0 pwl(0 0 0.5u {vdd} {t_step} {vdd} {t_step+2n} {vdd+vdda_step})
 VDDL vddl 0 pwl(0 0 0.5u {vddl})
 VCM vcm 0 0.9
 VTH vth 0 0.1

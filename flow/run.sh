@@ -39,5 +39,16 @@ KIT=$kit RES=$res openroad -no_init -exit flow/slack.tcl > $work/slack.log 2>&1 
 slack=$(grep -E '^slack_(slow|fast)_ns = -?[0-9.]+$' $work/slack.log)
 [ "$(wc -l <<< "$slack")" = 2 ] || { echo "slack not read" >&2; exit 1; }
 
+# the sequencer's power at each corner, the flow's default activity: an estimate
+powers=()
+for corner in slow fast; do
+  p=$(awk -v c="Corner: $corner" '/report_power/ { r = 1 } r && $0 == c { s = 1 } s && /^Total/ { print $5; exit }' \
+    $work/reports/ihp-sg13g2/seq/base/6_finish.rpt)
+  [[ "$p" =~ ^[0-9.]+e[-+][0-9]+$ ]] || { echo "flow: no $corner power in 6_finish.rpt ('$p')" >&2; exit 1; }
+  powers+=("$p")
+done
+
 echo "violations = $((route + drc))"
 echo "$slack"
+awk -v s="${powers[0]}" -v f="${powers[1]}" \
+  'BEGIN { printf "power_slow_uw = %.1f\npower_fast_uw = %.1f\n", s * 1e6, f * 1e6 }'

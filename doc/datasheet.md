@@ -10,9 +10,10 @@ the column uses gain 8; above that, gain 1. The held output is
 
 where VR is the pixel's reset level, VS its signal level and G the gain (8 or
 1). The gain that was used leaves the macro as one bit, GAIN. You tile
-columns into a bank and correct each column's gain and offset digitally, as
-described in section 6. The main figure is input-referred random noise at
-gain 8.
+columns into a bank and correct each column's gain and offset digitally
+(section 7). For that calibration you can force either gain and feed a known
+input through the macro's test gate instead of a pixel. The main figure is
+input-referred random noise at gain 8.
 
 This page tells you what the macro does, how to drive it, and what it
 achieves at each of the five sign-off corners. Every figure names the run
@@ -21,14 +22,16 @@ that produced it.
 ## 1. How it works
 
 ```
- COL --+--P2--||Cin 8C||--+ SUM
-       |                  +--||Cf 1C||--------------+
-       |                  +--||C7 7C||--G1----------+
-       |                  +----P1-------------------+
-       |      VCM --[+ OTA -]-----------------------+-- OUT_A --SH--||1 pF||-- OUT
-       |                                            +--CL--||1.5 pF||
+ VTST --TST--+
+             |
+ COL --------+--P2--||Cin 8C||--+ SUM
+       |                        +--||Cf 1C||--------------+
+       |                        +--||C7 7C||--G1----------+
+       |                        +----P1-------------------+
+       |            VCM --[+ OTA -]-----------------------+-- OUT_A --SH--||1 pF||-- OUT
+       |                                                  +--CL--||1.5 pF||
        +--||Cs||-- X  --+
- VTH/VSS-REF-||Cr||-- X'+--[preamp]--[latch]--[SR]-- DEC --> sequencer --> GAIN
+ VTH/VSS-REF-||Cr||-- X'+--[preamp]--[latch]--[SR]-- DEC --> sequencer --> GAIN, OVR
 ```
 
 - **Reset (counts 0 to 30).** P1 closes the OTA in unity feedback and shorts
@@ -39,16 +42,25 @@ that produced it.
 - **Transfer and decision (counts 32 to 60).** The row driver pulses PIX_TX
   and the column falls by the signal. REF moves Cr's far plate from VTH to
   VSS, and LAT fires the latch. The comparator thus asks whether the drop is
-  below VTH (100 mV). The decision passes through two flops. If it is gain 8,
-  G1 opens at count 59, leaving only Cf (1C) as feedback. C7's far plate
-  floats and keeps its charge.
+  below VTH (100 mV). The decision passes through two flops. If the row
+  takes gain 8, G1 opens at count 59, leaving only Cf (1C) as feedback. C7's
+  far plate floats and keeps its charge.
 - **Amplify (counts 61 to 101).** P2 closes, and the charge 8C (VR - VS)
   moves onto the feedback capacitance: Cf at gain 8, Cf + C7 = 8C at gain 1.
   SH tracks OUT_A for 2 us. During this phase CL (1.5 pF) is open, so that
   OUT_A carries the hold capacitor alone.
 - **Hold (count 101).** SH opens and the sample is held on 1 pF. CL then
   closes, at least 2 ns later at every corner, so every loop that the OTA
-  closes stays loaded. VALID and GAIN rise.
+  closes stays loaded. VALID and GAIN rise, and OVR with them.
+
+The gain mode comes with each ROW_START on GMODE[1:0]. In adaptive mode
+(00 or 11) the comparator's decision picks the gain. GMODE 01 forces gain 1
+and 10 forces gain 8. The comparator runs in every mode, so at forced gain 8
+OVR tells you that the drop was above VTH and the sample may be clipped: at
+gain 8 a drop above about 0.13 V drives OUT_A into the OTA's output rail.
+CAL = 1 with a ROW_START makes a calibration row. No pixel is reset or
+transferred (PIX_RST and PIX_TX stay low), and the test gate TST connects
+the bank's test line VTST to COL for the whole row.
 
 The OTA is a gain-boosted folded cascode with a PMOS input pair and two
 folded-cascode boosters, one with NMOS input and one with PMOS input. Its
@@ -57,29 +69,58 @@ DC gain is 114.8 dB at worst over OUT 0.8 to 2.1 V (ota_loop, CI run of
 common-centroid grid with a dummy ring. The OTA and the array are drawn and
 simulated from their extracted layouts. The bias is a beta multiplier with
 an rppd resistor, a start-up circuit and a power-down input. The sequencer
-is synthesisable SystemVerilog on the 1.2 V supply. Eight level shifters
-carry its phases up to 3.3 V.
+is synthesisable SystemVerilog on the 1.2 V supply. Nine level shifters
+carry its phases and TST up to 3.3 V.
 
-## 2. Pins
+## 2. Outline and pins
 
-| Pin | Direction | Level | What it does |
-|---|---|---|---|
-| VDDA | supply | 3.0 to 3.6 V | analog supply |
-| VDDL | supply | 1.08 to 1.32 V | logic supply; keep it on in power-down |
-| VSS | supply | 0 V | the one ground and substrate tie |
-| COL | in | 0.3 to 1.7 V | column line: VR about 1.5 to 1.6 V, full-scale drop 1.0 V, over-range to 1.3 V |
-| VCM | in | 0.9 V | OTA reference from the bank, shared by all columns |
-| VTH | in | 100 mV | gain-decision reference from the bank |
-| OUT | out | VCM to VCM + 1.05 V | held sample on 1 pF; read it with a high-impedance bus |
-| CLK | in | 1.2 V | 20 MHz clock (one count = 50 ns) |
-| RST_N | in | 1.2 V | reset: asserts asynchronously, releases on the second CLK edge after it rises |
-| PD | in | 1.2 V, synchronous | 1 = power down |
-| ROW_START | in | 1.2 V, synchronous | a one-clock pulse asks for a row |
-| GAIN | out | 1.2 V | 1 = the held sample was taken at gain 8 |
-| VALID | out | 1.2 V | a sample is held |
-| READY | out | 1.2 V | powered, woken and idle |
-| MISS | out | 1.2 V | one-clock pulse: a ROW_START was dropped |
-| PIX_RST, PIX_TX | out | 1.2 V | reset and transfer requests to the row driver |
+**Outline.** As drawn today the macro is not yet one cell and does not yet
+tile. Two blocks are drawn: the OTA with both boosters (243.9 x 157.2 um)
+and the capacitor array (72.1 x 72.6 um). The comparator, S/H, bias, switches
+and level shifters are simulated from their schematics, and the sequencer
+has been placed and routed on its own (about 300 cells, 4,200 um2). The OTA
+alone spans 49 pixel pitches of a 5 um sensor, so do not floorplan a bank
+from these cells. The next release draws every block at the width of a
+21 um column slice (two 10.5 um pixels, banks above and below the array):
+COL enters at the top edge, OUT, DEC and the digital pins leave at the
+bottom edge, and VDDA, VSS, VDDL, VCM, VTH and VTST run across the slice at
+fixed heights, so that slices join by abutment.
+
+| Pin | Direction | Level | What it does | Load on the bank |
+|---|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply | see section 8 |
+| VDDL | supply | 1.08 to 1.32 V | logic supply; keep it on in power-down | see below |
+| VSS | supply | 0 V | the one ground and substrate tie | |
+| COL | in | 0.3 to 1.7 V | column line: VR about 1.5 to 1.6 V, full-scale drop 1.0 V, over-range to 1.3 V | Cin 0.8 pF through P2 and Cs 0.1 pF, about 0.9 pF while P2 is closed; 0.1 pF while it is open |
+| VCM | in | 0.9 V | OTA reference from the bank, shared by all columns | the OTA's input gate: 0.03 nA mean, 8.6 uA peak a column |
+| VTH | in | 100 mV | gain-decision reference from the bank | Cr (0.1 pF) switched each row: 0.44 nA mean, 47 uA peak a column |
+| VTST | in | 0.3 to 1.7 V | the bank's test line for calibration rows | COL's own load plus the column line's, only in a calibration row (TST closed); none otherwise |
+| OUT | out | see section 6 | held sample on 1 pF | |
+| CLK | in | 1.2 V | 20 MHz clock (one count = 50 ns) | |
+| RST_N | in | 1.2 V | reset: asserts asynchronously, releases on the second CLK edge after it rises | |
+| PD | in | 1.2 V, synchronous | 1 = power down | |
+| ROW_START | in | 1.2 V, synchronous | a one-clock pulse asks for a row | |
+| GMODE[1:0] | in | 1.2 V, sampled with ROW_START | 00 or 11 adaptive; 01 gain 1; 10 gain 8 | |
+| CAL | in | 1.2 V, sampled with ROW_START | 1 = a calibration row from VTST | |
+| GAIN | out | 1.2 V | 1 = the held sample was taken at gain 8 | |
+| OVR | out | 1.2 V | with VALID: a row at forced gain 8 whose decision was not gain 8; the sample may be clipped | |
+| VALID | out | 1.2 V | a sample is held | |
+| READY | out | 1.2 V | powered, woken and idle | |
+| MISS | out | 1.2 V | one-clock pulse: a ROW_START was dropped | |
+| PIX_RST, PIX_TX | out | 1.2 V | reset and transfer requests to the row driver | |
+| DEC | out | 1.2 V | the comparator's raw decision, for test | a flop input |
+
+The loads on VCM and VTH are from column_power at typical (the CI run named
+in section 8): the mean current over a row and the largest instantaneous
+current, drawn as charge at the switching edges. Size the bank's VCM and VTH
+buffers for N columns switching together. COL's capacitance is that of the
+schematic's capacitors; the switches' junctions add a few fF.
+
+**VDDL current.** The nine level shifters draw 0.02 uA from VDDL at typical
+(column_power). The sequencer's cells draw 53 uW at the slow library corner
+and 81 uW at the fast one at 20 MHz: OpenROAD's power report after routing,
+with the flow's default switching activity, so an estimate (seq_flow, same
+run).
 
 ## 3. Operating conditions
 
@@ -89,7 +130,7 @@ carry its phases up to 3.3 V.
 | VDDL | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
 | Column source | a source follower with a 5 uA load on about 2 pF |
-| Output load | the 1 pF hold capacitor is inside; OUT drives only a high-impedance bus |
+| Output load | the 1 pF hold capacitor is inside; see section 6 for what OUT may drive |
 
 Sign-off runs at five corners. They were chosen for the beta-multiplier
 bias, whose current follows 1 / (mu Cox R^2) and so moves opposite to the
@@ -103,6 +144,23 @@ transistors' speed:
 | low_bias | ff | 3.0 V | 1.08 V | -20 C | R high | least bias current |
 | high_vdsat | ss | 3.0 V | 1.08 V | 85 C | R low | least output headroom |
 
+**Power-on.** Every bench powers the macro up this way, so it is the
+sequence that sign-off covers:
+1. Hold RST_N low and PD high, and run CLK. In reset the sequencer holds the
+   analog side powered down (its reset state).
+2. Bring VDDL and VDDA up. The benches ramp both from 0 V in 0.5 us, VDDL
+   no later than VDDA, so that the level shifters' inputs are defined
+   before their outputs can switch.
+3. Release RST_N. The sequencer leaves reset on the second CLK edge after
+   RST_N rises; a ROW_START in those two edges gets a MISS. The third edge
+   is the first that can serve a request.
+4. Drop PD: wake-up follows (section 5).
+
+The supply rejection of a held sample: a 100 mV step on VDDA during the
+transfer (at count 36 of a gain-8 row) moves the sample by 73 uV
+input-referred (63 dB), and the next row, at the new VDDA, by -117 uV (59 dB)
+(`make psrr`, typical, on the tree of edebc50).
+
 ## 4. Row timing
 
 Counts are CLK periods (50 ns) from the edge that accepts ROW_START. A row
@@ -111,20 +169,20 @@ row with no gap.
 
 | Count | Edge |
 |---|---|
-| 0 | P1, P2, G1, AZ on; REF off; PIX_RST on; SH off, CL on |
+| 0 | P1, P2, G1, AZ on; REF off; PIX_RST on (not in a calibration row); TST on in a calibration row; SH off, CL on |
 | 10 | PIX_RST off; the column settles to VR |
 | 30 | P1 off, AZ off: VR held on Cin and Cs |
 | 31 | P2 off: Cin's far plate floats |
-| 32 to 42 | PIX_TX on: the column falls to VS |
+| 32 to 42 | PIX_TX on (not in a calibration row): the column falls to VS |
 | 50 | REF on |
 | 55 | LAT on |
-| 57, 58 | DEC through two flops |
+| 57, 58 | DEC through two flops: the decision is DEC as it stands at count 57's edge |
 | 59 | G1 off if gain 8 |
 | 60 | LAT off, REF off |
-| 61 | P2 on, SH on, CL off: transfer and settling, 2 us |
-| 101 | SH off, then CL on: sample held; VALID and GAIN |
+| 61 | P2 on, SH on, CL off: transfer and settling, 2 us; VALID and OVR fall |
+| 101 | SH off, then CL on: sample held; VALID, GAIN and OVR |
 | 102 | P1, G1, AZ on (idle auto-zero) |
-| 104 | row over; a ROW_START here starts the next row |
+| 104 | row over; a ROW_START here starts the next row; TST off unless that row is a calibration row |
 
 <!-- timing: made by doc/timing.py; do not edit by hand -->
 
@@ -170,45 +228,93 @@ OVR        _____________________________________________________________________
 **Requests.** Every ROW_START outside reset is either served or answered by
 exactly one MISS pulse:
 - while PD is high, it gets a MISS;
-- during wake-up, it is held and served when wake-up ends, and a second one
-  gets a MISS;
+- during wake-up, it is held, with its GMODE and CAL, and served when
+  wake-up ends; a second one gets a MISS;
 - if PD rises while a request is pending, that request gets a MISS;
-- during a row, it gets a MISS, except at count 104.
+- during a row, it gets a MISS, except at count 104;
+- in the two CLK edges after RST_N rises, it gets a MISS.
 
-Nothing is missed during reset: a request still pending, or a second MISS
-still owed, when RST_N falls is dropped with no row and no MISS. MISS is
-high one clock for each dropped request, so two dropped in one clock give
+Nothing is missed while RST_N is low: a request still pending, or a second
+MISS still owed, when RST_N falls is dropped with no row and no MISS. MISS
+is high one clock for each dropped request, so two dropped in one clock give
 two clocks of MISS.
+
+**A late decision.** DEC is asynchronous. The comparator decides 2 to 4 ns
+after LAT (cmp_threshold's dec_ns), well before count 57's edge. A DEC that
+comes after that edge is not seen: in adaptive mode the row takes gain 1,
+which holds any drop; at forced gain 8 the row raises OVR.
+
+**Digital I/O timing** (flow/constraint.sdc, met after routing at both
+library corners with 5 % derate; seq_flow):
+
+| Pins | Budget |
+|---|---|
+| PD, ROW_START, GMODE[1:0], CAL | valid from 0 ns to 40 ns after CLK's rising edge at the macro (10 ns input delay before the next edge; 0 ns hold) |
+| DEC, RST_N | asynchronous; 10 ns of wire from their source, no hold or removal check |
+| Every output | valid within 10 ns of CLK's rising edge; changes no earlier than the edge |
+| CLK | 50 ns period, 0.2 ns of setup uncertainty |
 
 ## 5. Power-down and wake-up
 
 PD = 1 powers the macro down. It turns the bias off and pulls every bias
-gate to its off rail. It also closes P1, G1, AZ and CL and opens P2, SH, LAT
-and REF. Any row in progress is abandoned with no VALID. The power-down
-current is a few nA (section 7). Keep VDDL on: with VDDL on, the level
-shifters draw no crowbar current.
+gate to its off rail. It also closes P1, G1, AZ and CL and opens P2, SH,
+LAT, REF and TST. Any row in progress is abandoned with no VALID. The
+power-down current is a few nA (section 8). Keep VDDL on: with VDDL on, the
+level shifters draw no crowbar current.
 
 Wake-up proceeds as follows:
 1. You drop PD. The first CLK edge that samples it low starts a wake-up of
    60 counts (3 us). During those counts the bias starts, with P1, G1 and
    AZ on and P2 and SH off.
-2. At the end of wake-up READY rises. If a ROW_START came during wake-up, or
-   with the edge that sampled PD low, it is served at once, and its count 0
-   is that edge.
+2. At the end of wake-up the macro goes idle and READY rises, unless a
+   request is waiting. A ROW_START that came during wake-up, or with the
+   edge that sampled PD low, is served at once with its own GMODE and CAL:
+   its count 0 is the edge that ends wake-up, and READY stays low.
 3. The first sample is held 3.0 + 5.05 = 8.05 us after PD is sampled low
    (column_wake, 8.05 us at every corner in the CI run of 43a7b7a). This
    holds even if the hold capacitor starts from 0 V after a long
    power-down.
 
-```
-PD         ~~~~~~|_____________________________________________
-ROW_START  ______|~|____________________________________________
-bias       off   | starting (<= 0.45 us, bias_start)  ......
-READY      ______________________________________|~~~~~~~~ (idle after rows)
-           0     count 0 of wake-up        60 = row count 0      + 101: VALID
-```
+READY is high only while the macro is idle: low in power-down, reset,
+wake-up and every row.
 
-## 6. Reading the gain bit and correcting
+## 6. Reading OUT
+
+**Read window.** OUT is the hold capacitor itself (1 pF). Read it while
+VALID is high: from count 101 of a row to count 61 of the next row, 3.2 us
+when rows run back to back. GAIN and OVR hold over the same window.
+
+**Droop.** The hold switch leaks the sample away by at most 0.09 mV in
+10 us, at fast_hot (85 C); under 0.01 mV at the other corners (sh_hold,
+CI run of 8244d4c). Over a 3.2 us window that is under 0.03 mV.
+
+**Load.** Until a column select and buffer are designed, anything you
+connect to OUT shares the 1 pF. A bus of capacitance Cb that starts at Vb
+moves OUT by (Vb - OUT) Cb / (1 pF + Cb):
+
+| Cb | Error for 1 V between OUT and the bus | Input-referred at gain 8 |
+|---|---|---|
+| 1 fF | 1.0 mV | 0.12 mV |
+| 10 fF | 9.9 mV | 1.2 mV |
+| 100 fF | 91 mV | 11 mV |
+
+Precharge the bus to VCM and keep Cb to a few fF, or buffer OUT, so that
+the error stays below the row errors of section 8. A fixed Cb acts as a
+gain error that each column's calibration takes out, as long as the bus
+starts from the same level in the calibration rows.
+
+**Output range.** OUT = VCM + Vos_G + G (VR - VS):
+- A dark row holds about VCM - 2 mV at typical, and down to about VCM - 6 mV
+  with mismatch: take Y from VCM as a signed number.
+- At gain 1 the output is linear past full scale: a 1.13 V drop holds about
+  VCM + 1.13 V. Over-range is not clipped at gain 1; the pixel's own range
+  bounds it.
+- At forced gain 8, a drop above about 0.13 V drives OUT_A into the OTA's
+  rail and the sample is clipped; OVR flags every such row. The hold
+  capacitor is then left near VDDA - 0.3 V, and the next row's settling
+  starts from there (section 8, the recovery row).
+
+## 7. Calibration and correction
 
 Each held sample comes with GAIN. Take Y from VCM (Y = OUT - VCM). Do not
 take it from ground: the bank's VCM error would otherwise enter the
@@ -222,25 +328,30 @@ x = Yc at GAIN = 0 (gain 1). The two ranges overlap near the threshold, so
 a drop of 95 to 110 mV may come out at either gain. Both give the same x
 to within the correction's residue.
 
-To calibrate a column, drive two known inputs x1 and x2 at each gain. Gain 8
-needs inputs below the threshold; gain 1 needs inputs above it. Average F
-frames of each input, to bring the temporal noise well below the residue
-you want: a frame carries 77 to 106 uV at gain 8 and up to 471 uV at gain
-1, input-referred (the gain-1 figure is a bound). 32 frames leave 18.7 to
-25.6 uV across columns at gain 8 and 66.9 to 74.4 uV at gain 1 (model_fpn,
-CI run of 43a7b7a); take 64 or more at gain 1. Then compute, per
-gain:
+**Calibration rows.** Calibrate each column at each gain with a zero input
+and one constant input, as the seed paper does:
+1. For every calibration row, assert CAL with ROW_START and set GMODE: 10
+   for gain 8, 01 for gain 1. Select no pixel row, and turn the column
+   load off: TST then carries no DC current, and its resistance, which
+   changes 15 to 20 % over the column range, cannot bend the known input.
+2. Hold VTST at the reset level (about 1.6 V) until count 31, then step it
+   down by the known input before count 50 and hold it to count 101: zero
+   and about 50 mV at gain 8, zero and about 500 mV at gain 1.
+3. Average F frames of each input. A frame carries the temporal noise of
+   section 8; F = 32 brings it down by 5.7.
+4. Per gain, from the two averages Y1 (input x1 = 0) and Y2 (input x2):
 
-    G_meas = (Y2 - Y1) / (x2 - x1)     EG = (G_meas - G) / G_meas
-    Vos    = Y1 - G_meas x1            EO = Vos (1 - EG)
+       G_meas = (Y2 - Y1) / (x2 - x1)     EG = (G_meas - G) / G_meas
+       Vos    = Y1 - G_meas x1            EO = Vos (1 - EG)
 
-After this correction a column's transfer is exactly G x: Y (1 - EG) is
-G_meas x (G / G_meas) + Vos (1 - EG), and EO takes the second term off. If
-you take dG over the nominal G instead (EG = G_meas / G - 1), a residue of
-G EG^2 x stays, second order. What remains across columns is the
-calibration's own noise, divided by the square root of F. model_fpn
-(section 7) runs this calibration in the column model over columns
-simulated with mismatch; `make fpn-known` checks it with no noise on a
+After this correction a column's transfer is exactly G x at the
+calibration inputs: Y (1 - EG) is G_meas x (G / G_meas) + Vos (1 - EG), and
+EO takes the second term off. If you take dG over the nominal G instead
+(EG = G_meas / G - 1), a residue of G EG^2 x stays, second order. Between
+and beyond the calibration inputs, each column's own bow remains, with the
+calibration's noise divided by the square root of F. model_fpn (section 8)
+gives both across columns simulated with mismatch, at inputs other than the
+calibration ones; `make fpn-known` checks the arithmetic with no noise on a
 column whose answer is known.
 
 The real-number model `model/column.sv` (module `column`) does all of this
@@ -248,7 +359,7 @@ in SystemVerilog for Icarus and Verilator. It takes the sequencer's phases,
 settles OUT_A as VCM + Vos_G + G (VR - VS)(1 - exp(-t / tau)), holds at
 SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
 
-## 7. Results
+## 8. Results
 
 These are the figures of the CI run of 8244d4c (`.ci/run` on a clean clone, 2026-12-23). `make test` ran `signoff run` on every
 configuration in `signoff/`. Each row is the specification's limit unless it
@@ -390,7 +501,7 @@ Made by `doc/plots.py` from the output of the CI run of 43a7b7a (`.ci/run` on a 
 | ![Offset and gain spread](spread.png) | |
 | Gain-8 offset (cds_offset, 30 samples; make mc, 100) and gain error of both gains (make mc). | |
 
-## 8. Layout
+## 9. Layout
 
 The OTA with both boosters and the capacitor array are drawn. Each is a
 short Magic Tcl script that places the kit's device generators:

@@ -459,6 +459,38 @@ minimal KLayout deck reports 15 density and fill items on a block of
 macro is placed on a chip. flow/run.sh counts detailed routing's DRC errors
 plus the minimal deck's items with density off.
 
+**seq_bench could not see the decision synchroniser (review, minor item).**
+The model's DEC came 20 ns after LAT, so taking the gain from the raw DEC,
+or one flop later, passed. Fix (07e5b6a): the bench delays DEC on its way to
+the sequencer by 1, 70, 90 or 140 ns a row (DEC at 21, 90, 110 and 160 ns
+after LAT, whose edge is 100 ns before count 57's), in directed cases and
+in the random stream, and the reference takes the decision as DEC stands at
+count 57's edge. Tried by hand on copies of rtl/seq.sv, Icarus: gain from
+the raw DEC, 717 failed checks; a third flop, 248; a waiting request served
+with the pins' GMODE instead of its own, 919; OVR held past count 61, 524.
+
+**Requests in the release edges were dropped with no MISS (review, minor
+item).** The sequencer ignored ROW_START while its reset synchroniser
+released, one edge later than the datasheet said. Fix: each request in those
+two edges gets a MISS; seq_bench's reset cases expect two, and the datasheet
+names the third edge as the first that serves.
+
+**Rows served are counted inside the sequencer.** A calibration row raises
+no PIX_RST, and back to back calibration rows toggle no output at count 0,
+so seq_bench counts a row served where the sequencer's count is 0 in a row,
+and checks PIX_RST's rises plus the calibration rows against that count.
+
+**flow/run.sh passed a report it could not read (review, minor item).** A
+non-numeric routing count or an empty KLayout report gave no error, and the
+last run's report stayed in place. Fix: the script removes its reports
+first, and fails on a missing report or a count that is not a whole number.
+
+**ngspice lower-cases the co-simulation path (review, minor item).** In a
+checkout under /tmp/CapT the sequencer's .vvp was opened as /tmp/capt/...;
+ngspice only warned (mismatched input counts) and the bench failed later on
+its measures. Fix: `make build` refuses a project path with capitals and
+says why.
+
 ## Monte Carlo (make mc, outside CI)
 
 `make mc` of 2026-12-23, run on the tree of 43a7b7a with CL at 1.5 pF

@@ -11,6 +11,12 @@ W_P1 = 1.0 / 8.0
 W_P2 = 7.0 / 8.0
 W_G1 = 1.0
 W_SH = 1.0
+# a live event (R25): the OTA in unity feedback holds OUT_A and SUM at VCM
+# (no mismatch here: microvolts); a dead one had OUT_A 0.4 to 0.6 V away
+# and its tail at VDDA, where a live tail sits 1.4 V or more below it
+LEVEL_TOL = 5e-3   # V, OUT_A and SUM from VCM
+TAIL_DROP = 0.5    # V, least VDDA - TL
+EVENTS = ("amp", "p1", "p2", "g1")
 
 
 def spectrum(path):
@@ -47,16 +53,31 @@ def split(rows):
     return integrate(white_rows, lambda f, s: 1.0), excess
 
 
+def value(log, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"Error: run.log has {len(found)} lines of {name}, not 1")
+    return float(found[0])
+
+
+def check_states(log):
+    """Refuse a run in which any event solved to a dead OTA."""
+    vdda, vcm = value(log, "vdda_v"), value(log, "vcm_v")
+    for ev in EVENTS:
+        out_a, vsum, tail = (value(log, f"{ev}_{n}") for n in ("out_a", "sum", "tl"))
+        if abs(out_a - vcm) > LEVEL_TOL or abs(vsum - vcm) > LEVEL_TOL or vdda - tail < TAIL_DROP:
+            raise SystemExit(f"Error: the {ev} event is not live: OUT_A {out_a:.4f} V, SUM {vsum:.4f} V, "
+                             f"tail {tail:.4f} V (VCM {vcm:.4f}, VDDA {vdda:.4f})")
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     log = open(os.path.join(folder, "run.log")).read()
-    gains = {}
-    for name in ("acol", "avcm"):
-        found = re.findall(rf"^{name} = (\S+)", log, re.M)
-        if not found:
-            raise SystemExit(f"Error: run.log has no {name}")
-        gains[name] = float(found[-1])
-    a_col, a_vcm = gains["acol"], gains["avcm"]
+    # a DC solution that fell back to a transient is not a solved state
+    if "Transient op started" in log:
+        raise SystemExit("Error: an operating point fell back to a transient: its state is not solved")
+    check_states(log)
+    a_col, a_vcm = value(log, "acol"), value(log, "avcm")
     # far from 8, the amplify-phase operating point is wrong
     if not 7.0 < a_col < 9.0:
         raise SystemExit(f"Error: gain from the column {a_col:.4f} at 1 kHz: the amplify-phase operating point is wrong")
@@ -79,9 +100,10 @@ def main():
     print("cds_noise: an ESTIMATE from .noise, each sampling event with its own weight")
     print(f"gain_col = {a_col:.4f}")
     print(f"refer_rst = {refer_rst:.4f}")
-    for name, value in terms.items():
-        print(f"vn_{name}_uv = {value * 1e6:.2f}")
+    for name, term in terms.items():
+        print(f"vn_{name}_uv = {term * 1e6:.2f}")
     print(f"vn_in_uvrms = {total * 1e6:.2f}")
+
 
 if __name__ == "__main__":
     main()

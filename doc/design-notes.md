@@ -523,7 +523,32 @@ and source stepping fail, ngspice's transient fallback leaves the amplify
 phase in a wrong state, and benches/cds_noise.py refuses it (gain from the
 column 0.0726). The noise row runs only at 85 C, so CI does not meet it; the
 cause is not found. model_fpn runs the estimate at 85 C at each corner's
-process and supply, the worse temperature for noise.
+process and supply, the worse temperature for noise. Cause and fix: see the next note; the
+deck now solves at 27 C (noise_27c, 90.73 uV at typical).
+
+**The noise row passed at slow_cold on a dead OTA (review finding R25).**
+Each event's operating point was solved from scratch. At slow_cold, 85 C,
+the P2 and G1 events failed gmin and source stepping, and ngspice's
+transient fallback left the OTA off (tail at VDDA, OUT_A 0.525 and
+0.331 V): the P2 term read 42 uV and the total 77.4 uV, against 96.5 on the
+schematic; the bench's only guard was the amplify gain. The same fallback
+is why the deck had no operating point at 27 C. Fix (68fe87e): the amplify
+state is solved once at 27 C and 21 of its node voltages become nodesets
+for every event, with the boosters' inner nodes near VSS at fixed values
+(without them Newton took 230 iterations at typical and failed at
+high_vdsat). Each event prints OUT_A, SUM and the OTA's tail, and
+benches/cds_noise.py refuses an event whose OUT_A or SUM is more than 5 mV
+from VCM, a tail within 0.5 V of VDDA, a transient fallback in the log, or
+a missing or repeated value. One-bench runs (`signoff sim -j 1`, extracted
+core): slow_cold 94.98 uV (schematic 96.51), typical 99.82, fast_hot
+105.78, low_bias 94.67, high_vdsat 94.70, all at 85 C; typical at 27 C
+90.73 uV. Every op now solves directly; the bench's CPU fell from 127 to
+35 CPU-seconds over its six runs. Refused by hand on copies: the OTA
+powered down in the P2 event, a log with a transient fallback, a tail
+edited to 3.25 V, a log with one value removed. A nodeset that pushes the
+OTA off did not make a dead state: Newton left it and found the live one.
+The booster nodesets name the extraction's nets as layout/ota.tcl labels
+them; if a label changes, ngspice ignores that nodeset with a warning.
 
 **The first column deck took 90 s a column** (about 9.5 minutes a corner):
 `.tran 2n` also caps the internal step. Fix: 5 ns steps, within 30 uV of a

@@ -1,5 +1,5 @@
 * Switched-capacitor CDS stage
-.subckt cds VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB IB_BN IB_BP PD PDB
+.subckt cds VDDA VSS COL VCM OUT_A P1 P1B P2 P2B G1 G1B SH SHB IB IB_BN IB_BP PD PDB VTST TST TSTB
 
 * OTA: INP on VCM, SUM inverting
 XOTA VDDA VSS VCM SUM OUT_A IB IB_BN IB_BP PD PDB ota
@@ -15,6 +15,12 @@ XMP1E OUT_A P1B OUT_A VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half-size dummy
 * P2: transmission gate, column 0.3 to 1.7 V
 XMP2N COL P2  CIN VSS  sg13_hv_nmos w=1u l=0.45u ng=1 $ under 4 kohm: tau ~3 ns on Cin's 0.8 pF; the 2 pF column is slower
 XMP2P COL P2B CIN VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+
+* TST: transmission gate, VTST to COL for a calibration row. The bank turns
+* the column load off then, so it carries no DC current and its resistance,
+* which moves 15 to 20 % over 1.1 to 1.6 V, cannot bend the known input (R30)
+XMTN COL TST  VTST VSS  sg13_hv_nmos w=1u l=0.45u ng=1 $ as P2: under 4 kohm, COL and Cin (2.8 pF) in ~11 ns
+XMTP COL TSTB VTST VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 
 * G1: transmission gate, C7's far plate to OUT_A (0.9 to 2.0 V)
 * dummies on C7B only (16 mV at OUT_A without). Each turns on after its main
@@ -56,7 +62,10 @@ XMCLP OUT_A CLP CLT VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 * 1.5 pF: 2 pF cut reset noise, but OUT_A recovered from VDDA in 1.6 us at ss_cold_hi
 XCL CLT VSS cap_cmim w=31.6u l=31.6u $ 1.5 fF/um2 x 999 um2 + 40 aF/um x 126 um
 
-* wire loads until extracted
-CWSUM SUM VSS 50f $ wire load
-CWOUT OUT_A VSS 20f $ wire load
+* wires between the blocks, until the slice draws them: an allowance for
+* the runs from the switches to the array and the OTA. The OTA's and the
+* array's own wiring comes with their extraction; SUM to OUT_A coupling
+* (0.1 % of gain a 0.1 fF) is in neither
+CWSUM SUM VSS 50f $ allowance: switches, array and OTA input
+CWOUT OUT_A VSS 20f $ allowance: OTA output to the switches and CL
 .ends cds

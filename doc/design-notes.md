@@ -459,6 +459,38 @@ minimal KLayout deck reports 15 density and fill items on a block of
 macro is placed on a chip. flow/run.sh counts detailed routing's DRC errors
 plus the minimal deck's items with density off.
 
+**seq_bench could not see the decision synchroniser (review, minor item).**
+The model's DEC came 20 ns after LAT, so taking the gain from the raw DEC,
+or one flop later, passed. Fix (07e5b6a): the bench delays DEC on its way to
+the sequencer by 1, 70, 90 or 140 ns a row (DEC at 21, 90, 110 and 160 ns
+after LAT, whose edge is 100 ns before count 57's), in directed cases and
+in the random stream, and the reference takes the decision as DEC stands at
+count 57's edge. Tried by hand on copies of rtl/seq.sv, Icarus: gain from
+the raw DEC, 717 failed checks; a third flop, 248; a waiting request served
+with the pins' GMODE instead of its own, 919; OVR held past count 61, 524.
+
+**Requests in the release edges were dropped with no MISS (review, minor
+item).** The sequencer ignored ROW_START while its reset synchroniser
+released, one edge later than the datasheet said. Fix: each request in those
+two edges gets a MISS; seq_bench's reset cases expect two, and the datasheet
+names the third edge as the first that serves.
+
+**Rows served are counted inside the sequencer.** A calibration row raises
+no PIX_RST, and back to back calibration rows toggle no output at count 0,
+so seq_bench counts a row served where the sequencer's count is 0 in a row,
+and checks PIX_RST's rises plus the calibration rows against that count.
+
+**flow/run.sh passed a report it could not read (review, minor item).** A
+non-numeric routing count or an empty KLayout report gave no error, and the
+last run's report stayed in place. Fix: the script removes its reports
+first, and fails on a missing report or a count that is not a whole number.
+
+**ngspice lower-cases the co-simulation path (review, minor item).** In a
+checkout under /tmp/CapT the sequencer's .vvp was opened as /tmp/capt/...;
+ngspice only warned (mismatched input counts) and the bench failed later on
+its measures. Fix: `make build` refuses a project path with capitals and
+says why.
+
 ## Monte Carlo (make mc, outside CI)
 
 `make mc` of 2026-12-23, run on the tree of 43a7b7a with CL at 1.5 pF
@@ -491,7 +523,32 @@ and source stepping fail, ngspice's transient fallback leaves the amplify
 phase in a wrong state, and benches/cds_noise.py refuses it (gain from the
 column 0.0726). The noise row runs only at 85 C, so CI does not meet it; the
 cause is not found. model_fpn runs the estimate at 85 C at each corner's
-process and supply, the worse temperature for noise.
+process and supply, the worse temperature for noise. Cause and fix: see the next note; the
+deck now solves at 27 C (noise_27c, 90.73 uV at typical).
+
+**The noise row passed at slow_cold on a dead OTA (review finding R25).**
+Each event's operating point was solved from scratch. At slow_cold, 85 C,
+the P2 and G1 events failed gmin and source stepping, and ngspice's
+transient fallback left the OTA off (tail at VDDA, OUT_A 0.525 and
+0.331 V): the P2 term read 42 uV and the total 77.4 uV, against 96.5 on the
+schematic; the bench's only guard was the amplify gain. The same fallback
+is why the deck had no operating point at 27 C. Fix (68fe87e): the amplify
+state is solved once at 27 C and 21 of its node voltages become nodesets
+for every event, with the boosters' inner nodes near VSS at fixed values
+(without them Newton took 230 iterations at typical and failed at
+high_vdsat). Each event prints OUT_A, SUM and the OTA's tail, and
+benches/cds_noise.py refuses an event whose OUT_A or SUM is more than 5 mV
+from VCM, a tail within 0.5 V of VDDA, a transient fallback in the log, or
+a missing or repeated value. One-bench runs (`signoff sim -j 1`, extracted
+core): slow_cold 94.98 uV (schematic 96.51), typical 99.82, fast_hot
+105.78, low_bias 94.67, high_vdsat 94.70, all at 85 C; typical at 27 C
+90.73 uV. Every op now solves directly; the bench's CPU fell from 127 to
+35 CPU-seconds over its six runs. Refused by hand on copies: the OTA
+powered down in the P2 event, a log with a transient fallback, a tail
+edited to 3.25 V, a log with one value removed. A nodeset that pushes the
+OTA off did not make a dead state: Newton left it and found the live one.
+The booster nodesets name the extraction's nets as layout/ota.tcl labels
+them; if a label changes, ngspice ignores that nodeset with a warning.
 
 **The first column deck took 90 s a column** (about 9.5 minutes a corner):
 `.tran 2n` also caps the internal step. Fix: 5 ns steps, within 30 uV of a

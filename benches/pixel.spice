@@ -21,3 +21,10 @@ CCOL  COL  VSS 2p ; column line capacitance
 ICOL  COL  VSS 5u ; column current sink
 .endif
 .ends pixel
+
+* bank column load: the line and its 5 uA sink, which the bank turns off in
+* a calibration row (R30); EN 1 V = on
+.subckt colload COL EN VSS
+CCOL  COL  VSS 2p ; column line capacitance
+GSNK  COL  VSS EN VSS 5u ; ideal 5 uA sink at EN = 1 V, as the pixel's ICOL
+.ends colload

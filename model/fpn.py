@@ -11,13 +11,16 @@ from decks import ROOT, compose, env, fail, flatten, leaf_cells  # noqa: F401
 
 COLUMN_DECK = "benches/fpn_column.spice"
 NOISE_DECK = "benches/cds_noise.spice"
-# the deck's rows: gain-8 bit and the .param of each row's input
-ROWS = ((1, "xa8"), (1, "xb8"), (0, "xa1"), (0, "xb1"))
+# the deck's rows, in order: kind, gain-8 bit and the .param of its input.
+# cal: through TST at zero or the known input, the known input counts;
+# check: through a pixel, COL's measured drop counts
+ROWS = (("cal", 1, None), ("cal", 1, "xc8"), ("cal", 0, None), ("cal", 0, "xc1"),
+        ("check", 1, "xe8a"), ("check", 1, "xe8b"), ("check", 1, "xe8c"), ("check", 0, "xe1a"))
 G8_NOM, G1_NOM = 8.0, 1.0
 # the kit's sections with a mismatch variant (the column has no HBT)
 MISMATCH_LIBS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP")
 # mismatch seeds of the columns, the same at every corner
-SEEDS = tuple(range(1001, 1017))
+SEEDS = tuple(range(1001, 1009))
 FRAMES = 32        # frames a known input in the bank's calibration
 JOBS = 1           # simulators at once: signoff gives this bench one core
 NOISE_TEMP = 85    # the noise row's temperature, C
@@ -97,37 +100,51 @@ def run_jobs(jobs, limit=JOBS, strict=True):
 
 
 def deck_inputs():
-    """The known inputs, from the column deck's .param lines."""
+    """Each row's nominal input, from the column deck's .param lines."""
     text = open(os.path.join(ROOT, COLUMN_DECK)).read()
-    xs = {}
-    for _, key in ROWS:
+    xs = []
+    for _, _, key in ROWS:
+        if key is None:
+            xs.append(0.0)
+            continue
         m = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)\s*$", text, re.M)
         if not m:
             raise BenchError(f"{COLUMN_DECK} has no .param {key}")
-        xs[key] = float(m.group(1))
+        xs.append(float(m.group(1)))
     return xs
 
 
-def fit_column(text, xs, what):
-    """Gain and offset a gain from the four rows of one column's log."""
-    ys = {}
-    for m in re.finditer(r"^fpn_row\s+(\d+)\s+(\S+)\s*$", text, re.M):
+def read_column(text, xs, what):
+    """One column's log: the line through each gain's two calibration rows
+    at their known inputs, and the check rows at COL's measured drops."""
+    ys, drops = {}, {}
+    for m in re.finditer(r"^fpn_row\s+(\d+)\s+(\S+)\s+(\S+)\s*$", text, re.M):
         ys[int(m.group(1))] = float(m.group(2)) * 1e-6
+        drops[int(m.group(1))] = float(m.group(3)) * 1e-6
     if sorted(ys) != list(range(len(ROWS))):
         raise BenchError(f"{what} printed rows {sorted(ys)}, not {len(ROWS)}")
     pts = {1: [], 0: []}
-    for k, (g8, key) in enumerate(ROWS):
-        pts[g8].append((xs[key], ys[k]))
+    checks = []
+    for k, (kind, g8, _) in enumerate(ROWS):
+        if kind == "cal":
+            pts[g8].append((xs[k], ys[k]))
+        else:
+            checks.append((g8, k, drops[k], ys[k]))
     fit = {}
     for g8, tag in ((1, "8"), (0, "1")):
         (x1, y1), (x2, y2) = sorted(pts[g8])
+        if x1 != 0.0:
+            raise BenchError(f"{COLUMN_DECK}: gain {tag}'s calibration has no zero row")
         gain = (y2 - y1) / (x2 - x1)
         fit["G" + tag] = gain
-        fit["VOS" + tag] = y1 - gain * x1
+        fit["VOS" + tag] = y1
+        fit["X" + tag] = x2
     if not (G8_RANGE[0] < fit["G8"] < G8_RANGE[1] and G1_RANGE[0] < fit["G1"] < G1_RANGE[1]
             and abs(fit["VOS8"]) < VOS_MAX and abs(fit["VOS1"]) < VOS_MAX):
         raise BenchError(f"{what}: a broken column, fit {fit}")
-    return fit
+    # TST's path: COL's drop against the known input, calibration rows
+    tst = max(abs(drops[k] - xs[k]) for k, (kind, _, _) in enumerate(ROWS) if kind == "cal")
+    return fit, checks, tst
 
 
 def noise_figures(run, leaves):
@@ -173,66 +190,67 @@ def read_noise(folder, text):
     return vn8, vn1
 
 
-def build_model(run, tag, fit, xs, vn8, vn1, seed):
+def build_model(run, tag, fit, checks, vn8, vn1, seed):
+    """The model of one column, with its check rows to correct."""
     vvp = os.path.join(run, f"fpn_tb_{tag}.vvp")
-    params = dict(fit, XA8=xs["xa8"], XB8=xs["xb8"], XA1=xs["xa1"], XB1=xs["xb1"],
-                  VN8=vn8, VN1=vn1)
+    rows = os.path.join(run, f"fpn_checks_{tag}.txt")
+    with open(rows, "w") as f:
+        for g8, _, x, y in checks:
+            f.write(f"{8 if g8 else 1} {x:.12g} {y:.12g}\n")
+    params = dict(G8=fit["G8"], G1=fit["G1"], VOS8=fit["VOS8"], VOS1=fit["VOS1"],
+                  X8=fit["X8"], X1=fit["X1"], VN8=vn8, VN1=vn1)
     cmd = ["iverilog", "-g2012", "-o", vvp]
     cmd += [f"-Pfpn_tb.{k}={v:.12g}" for k, v in params.items()]
-    cmd += [f"-Pfpn_tb.F={FRAMES}", f"-Pfpn_tb.SEED={seed}",
+    cmd += [f"-Pfpn_tb.F={FRAMES}", f"-Pfpn_tb.SEED={seed}", f'-Pfpn_tb.EVAL="{rows}"',
             "rtl/seq.sv", "model/column.sv", "model/fpn_tb.sv"]
     return cmd, vvp
 
 
-def run_model(run, fits, xs, vn8, vn1):
-    """Calibrate and correct each column in the model; per-column rows."""
-    builds = {tag: build_model(run, tag, fit, xs, vn8, vn1, seed)
-              for tag, (seed, fit) in fits.items()}
+def run_model(run, columns, vn8, vn1):
+    """Calibrate each column in the model, correct its check rows."""
     results = {}
-    tags = list(builds)
-    for i in range(0, len(tags), JOBS):
-        batch = tags[i:i + JOBS]
-        procs = [(t, subprocess.Popen(builds[t][0], cwd=ROOT, stdout=subprocess.PIPE,
-                                      stderr=subprocess.STDOUT, text=True)) for t in batch]
-        for t, p in procs:
-            out, _ = p.communicate()
-            if p.returncode != 0:
-                print(out)
-                fail(f"the model of column {t} did not compile")
-        procs = [(t, subprocess.Popen(["vvp", "-n", builds[t][1]], cwd=run, stdout=subprocess.PIPE,
-                                      stderr=subprocess.STDOUT, text=True)) for t in batch]
-        for t, p in procs:
-            out, _ = p.communicate()
-            if p.returncode != 0:
-                print(out)
-                fail(f"the model run of column {t} failed")
-            results[t] = parse_model(out, t)
+    for tag, (seed, fit, checks, _) in columns.items():
+        cmd, vvp = build_model(run, tag, fit, checks, vn8, vn1, seed)
+        p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        if p.returncode != 0:
+            print(p.stdout + p.stderr)
+            fail(f"the model of column {tag} did not compile")
+        p = subprocess.run(["vvp", "-n", vvp], cwd=run, capture_output=True, text=True)
+        if p.returncode != 0:
+            print(p.stdout + p.stderr)
+            fail(f"the model run of column {tag} failed")
+        results[tag] = parse_model(p.stdout, tag, len(checks))
     return results
 
 
-def parse_model(out, tag):
+def parse_model(out, tag, n):
     m = re.search(r"^fpn_errors (\d+)\s*$", out, re.M)
     if not m or int(m.group(1)) != 0:
         print(out)
         fail(f"the model run of column {tag} did not finish clean")
-    evals = {}
-    for m in re.finditer(r"^fpn_eval (\d) (\S+) (\S+) (\S+)\s*$", out, re.M):
-        evals[(int(m.group(1)), float(m.group(2)))] = (float(m.group(3)), float(m.group(4)))
-    cals = {int(m.group(1)): tuple(float(v) for v in m.group(2, 3, 4, 5))
-            for m in re.finditer(r"^fpn_cal (\d) (\S+) (\S+) (\S+) (\S+)\s*$", out, re.M)}
-    if len(evals) != 10 or sorted(cals) != [1, 8]:
+    evals = [(int(m.group(1)), float(m.group(2)), tuple(float(v) for v in m.group(3, 4, 5)))
+             for m in re.finditer(r"^fpn_eval (\d) (\S+) (\S+) (\S+) (\S+)\s*$", out, re.M)]
+    cals = {(m.group(1), int(m.group(2))) for m in re.finditer(r"^(fpn_cal0?) (\d) ", out, re.M)}
+    if len(evals) != n or len(cals) != 4:
         print(out)
         fail(f"the model of column {tag} printed {len(evals)} checks and {len(cals)} calibrations")
-    return evals, cals
+    return evals
 
 
 def spread(results, gain, which):
-    """Across the columns, input-referred: the sigma at each check input, and the worst."""
-    xs = sorted(x for g, x in next(iter(results.values()))[0] if g == gain)
+    """Across the columns, input-referred, at each check row of a gain: the
+    sigma of error which (0 before correction, 1 after, 2 after the
+    noise-free calibration, 3 the calibration noise's part, 1 less 2)."""
     sig = {}
-    for x in xs:
-        vals = [res[0][(gain, x)][which] for res in results.values()]
-        sig[x] = statistics.stdev(vals)
+    tags = list(results)
+    for i, (g, _, _) in enumerate(results[tags[0]]):
+        if g != gain:
+            continue
+        vals = []
+        for t in tags:
+            e = results[t][i][2]
+            vals.append(e[1] - e[2] if which == 3 else e[which])
+        sig[i] = statistics.stdev(vals)
     return sig
 
 
@@ -250,37 +268,53 @@ def main():
     jobs = [noise_job] + [column_job(run, s, leaves) for s in SEEDS]
     logs = run_jobs(jobs)
     vn8, vn1 = read_noise(noise_job[2], logs["cds_noise"])
-    fits = {f"s{s}": (s, fit_column(logs[f"fpn_column_s{s}"], xs, f"column seed {s}")) for s in SEEDS}
+    columns = {f"s{s}": (s,) + read_column(logs[f"fpn_column_s{s}"], xs, f"column seed {s}")
+               for s in SEEDS}
     t_spice = time.time() - t0
 
-    for tag, (seed, fit) in fits.items():
+    for tag, (seed, fit, checks, tst) in columns.items():
         print(f"column {tag}: G8 {fit['G8']:.5f} VOS8 {fit['VOS8'] * 1e3:+.4f} mV "
-              f"G1 {fit['G1']:.5f} VOS1 {fit['VOS1'] * 1e3:+.4f} mV")
+              f"G1 {fit['G1']:.5f} VOS1 {fit['VOS1'] * 1e3:+.4f} mV (through TST); "
+              f"COL off VTST's step by at most {tst * 1e6:.1f} uV")
 
-    # calibrate and correct in the model
-    results = run_model(run, fits, xs, vn8, vn1)
-    after8, after1 = spread(results, 8, 1), spread(results, 1, 1)
-    before8, before1 = spread(results, 8, 0), spread(results, 1, 0)
-    for gain, before, after in ((8, before8, after8), (1, before1, after1)):
-        for x in sorted(after):
-            print(f"gain {gain} at {x * 1e3:6.1f} mV: sigma across columns "
-                  f"{before[x] * 1e6:9.2f} uV before, {after[x] * 1e6:7.2f} uV after correction")
+    # calibrate in the model, correct the transistor check rows
+    results = run_model(run, columns, vn8, vn1)
+    terms = {}
+    for gain in (8, 1):
+        terms[gain] = [spread(results, gain, w) for w in range(4)]
+        nominal = [xs[k] for _, k, _, _ in next(iter(columns.values()))[2]]
+        for i in sorted(terms[gain][0]):
+            before, after, bow, caln = (t[i] * 1e6 for t in terms[gain])
+            print(f"gain {gain} at {nominal[i] * 1e3:6.1f} mV: sigma across columns {before:8.2f} uV "
+                  f"before, {after:6.2f} uV after correction ({bow:6.2f} uV with a noise-free "
+                  f"calibration, {caln:6.2f} uV from the calibration's noise)")
+
+    def worst(gain, which):
+        return max(terms[gain][which].values()) * 1e6
 
     def sig(key):
-        return statistics.stdev(f[key] for _, f in fits.values())
+        return statistics.stdev(c[1][key] for c in columns.values())
 
     print("model_fpn: residual column FPN after the bank's correction, input-referred,")
-    print(f"  sigma across {len(fits)} seeded columns, the worst check input; fpn_uvrms is gain 8;")
-    print(f"  calibration from {FRAMES} frames at each of two known inputs a gain, each frame with")
-    print("  the noise estimate's temporal noise (gain 1: derived from its terms, a bound)")
-    print(f"fpn_uvrms = {max(after8.values()) * 1e6:.2f}")
-    print(f"fpn_g1_uvrms = {max(after1.values()) * 1e6:.2f}")
+    print(f"  sigma across {len(columns)} seeded columns of the corrected transistor rows at inputs")
+    print("  the calibration never saw, the worst input; fpn_uvrms is gain 8; each column")
+    print(f"  calibrated in the model from {FRAMES} frames at zero and a known input through TST,")
+    print("  each frame with the noise estimate's temporal noise (gain 1: derived from its terms,")
+    print("  a bound). bow: the same after a noise-free calibration (the columns' own shapes);")
+    print("  cal_noise: the corrected rows' move from that calibration to the noisy one")
+    print(f"fpn_uvrms = {worst(8, 1):.2f}")
+    print(f"fpn_g1_uvrms = {worst(1, 1):.2f}")
+    print(f"fpn_bow_g8_uvrms = {worst(8, 2):.2f}")
+    print(f"fpn_bow_g1_uvrms = {worst(1, 2):.2f}")
+    print(f"fpn_caln_g8_uvrms = {worst(8, 3):.2f}")
+    print(f"fpn_caln_g1_uvrms = {worst(1, 3):.2f}")
+    print(f"fpn_raw_g8_uvrms = {worst(8, 0):.2f}")
+    print(f"fpn_raw_g1_uvrms = {worst(1, 0):.2f}")
     print(f"fpn_frames = {FRAMES}")
-    print(f"fpn_columns = {len(fits)}")
-    print(f"fpn_raw_g8_uvrms = {max(before8.values()) * 1e6:.2f}")
-    print(f"fpn_raw_g1_uvrms = {max(before1.values()) * 1e6:.2f}")
+    print(f"fpn_columns = {len(columns)}")
     print(f"fpn_noise_g8_uvrms = {vn8 * 1e6:.2f}")
     print(f"fpn_noise_g1_uvrms = {vn1 * 1e6:.2f}")
+    print(f"fpn_tst_uv = {max(c[3] for c in columns.values()) * 1e6:.2f}")
     print(f"col_g8_sigma_pct = {sig('G8') / G8_NOM * 100:.4f}")
     print(f"col_vos8_sigma_mv = {sig('VOS8') * 1e3:.4f}")
     print(f"col_g1_sigma_pct = {sig('G1') / G1_NOM * 100:.4f}")

@@ -30,7 +30,7 @@ module fpn_tb #(
   logic cal = 1'b0;
   logic p1, p2, g1, az, ref_on, lat, sh, pd_a, pix_rst, pix_tx, tst, gain, valid, ready, ovr, miss;
   logic dec, g8_held;
-  real col = VR, vcm = VCM, out_a, out, yc;
+  real col = VR, vtst = VR, vcm = VCM, out_a, out, yc;
   real eg8 = 0.0, eo8 = 0.0, eg1 = 0.0, eo1 = 0.0;
   real vs_next = VR;
   int seed = SEED;
@@ -40,13 +40,13 @@ module fpn_tb #(
 
   seq u_seq (.*);
   column #(.G8(G8), .G1(G1), .VOS8(VOS8), .VOS1(VOS1))
-    u_col (.col, .vcm, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
+    u_col (.col, .vcm, .tst, .vtst, .p1, .p2, .g1, .az, .ref_on, .lat, .sh, .pd_a,
            .eg8, .eo8, .eg1, .eo1,
            .out_a, .out, .dec, .g8_held, .yc);
 
-  // VTST on COL through TST: the reset level, stepped down after P2 opens
-  always @(posedge tst) col = VR;
-  always @(negedge p2) if (tst) #100 col = vs_next;
+  // VTST: the reset level, stepped down after P2 opens
+  always @(posedge tst) vtst = VR;
+  always @(negedge p2) if (tst) #100 vtst = vs_next;
 
   // one calibration row at forced gain: a known input x plus a noise draw;
   // Y from VCM

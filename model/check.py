@@ -122,13 +122,14 @@ def main():
     if sorted(settle_model) != [k for k, _ in want]:
         fail("the model printed no settling read for a row that wants one")
 
+    # the reference holds each row at its planned gain
+    for k, (r, want_bit) in enumerate(zip(rows, (p[1] for p in REF_ROWS))):
+        if r[3] != want_bit:
+            fail(f"the transistors took gain {8 if r[3] else 1} on model_ref's row {k}")
     # gain bits: the model's against the transistors'
     bit_errors = sum(1 for r, m in zip(rows, model) if r[3] != m[1])
-    # output errors: the transistors' gain-1 rows; the 400 mV row must be one
     err = [abs(m[0] - r[2]) * 1e3 for r, m in zip(rows, model)]
-    g1_rows = [k for k, r in enumerate(rows) if r[3] == 0]
-    if len(rows) - 1 not in g1_rows:
-        fail("the transistors took gain 8 on the 400 mV row")
+    g1_rows = [k for k, r in enumerate(REF_ROWS) if r[1] == 0]
     for k, (vr, vs, vo, bit) in enumerate(rows):
         print(f"row {k}: drop {(vr - vs) * 1e3:.3f} mV, transistors {vo:.5f} V, model {model[k][0]:.5f} V, "
               f"gain8 bit {bit} / model {model[k][1]}")

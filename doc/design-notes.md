@@ -423,6 +423,55 @@ ideal 1.2 V phases through the real shifters and no sequencer, and take the
 drop as the whole column does (VR at count 29.9, VS at 60.9). low_bias:
 0.28 mV (`signoff sim signoff/sakavel.toml model_check --corner low_bias`).
 
+**The model started every amplify phase from VCM; the transistors start
+near the previous row's sample (R27).** The first settling reads of
+model_ref (typical, before the fix) put the model 33 mV below the
+transistors 200 ns into the 90 mV row (1.5168 against 1.5495 V) and 70 mV
+off 50 ns into the 400 mV row. SH closes with P2 at count 61, and the
+1 pF hold capacitor, still at the row before's sample, shares its charge
+with OUT_A: the 90 mV row, after the 50 mV row's 1.298 V, starts about
+280 mV above VCM, and the first row after power-up starts from the hold
+capacitor's 0 V (OUT_A 560 mV below VCM 20 ns in). Fix: OUT_A starts at
+VCM + KH (OUT - VCM), OUT the held sample, KH fitted on model_blocks' first
+row (held at its power-up level) by taking the 10 % and 1 % settling bands
+back to P2's closing: KH 0.59 to 0.77 over the corners. The same read:
+6.0 mV at typical, 0.9 to 12.6 mV over the five corners.
+
+**Gain-1 settling follows the column line first.** In the 400 mV row OUT_A
+stays 24 to 25 mV short from 100 to 150 ns after P2 closes, then settles;
+no single pole follows it. When P2 closes, Cin (0.8 pF, at VR) shares
+charge with the 2 pF column (at VS) and, by charge balance, lifts COL about
+0.1 V above the follower's level, which only the 5 uA column load brings
+back down. The gain-1 tau from the bands also depends on the row before
+(28 ns after the power-up level, 59 ns after a +0.2 V sample, typical), and the same
+extrapolation at gain 1 gave KH of 5 to 47. So the gain-1 read is at
+300 ns, after the column's recovery (0.08 to 0.42 mV over the corners), and
+KH comes from gain 8 alone.
+
+**OUT_A reaches both rails.** model_blocks' fifth row drives OUT_A past each
+end at gain 8 (the column 150 mV above VR, then a second pixel reset 0.8 V
+lower): OUT_A sits at VDDA to the last digit (3.0 to 3.6 V) and 53 to
+104 mV above VSS, flat within 2 mV over 2 counts. The boosters take the
+output cascodes out of the way, so no cascode headroom is left;
+architecture section 8 expects the hold capacitor near VDDA - 0.3 V after
+a forced gain 8. The model clips at the fitted VOH and VOL.
+
+**The model's decision delay was a constant 20 ns.** It is now
+cmp_threshold's dec_ns (LAT to DEC, 5 mV inside the threshold): 2.0 to
+4.3 ns over the corners. LAT's shifter is not in it (ls_delay bounds it at
+15 ns). The default, for benches with no fit, is the dec_time row's 50 ns.
+
+**model_check's CPU (R27's rows).** Five rows in model_ref instead of two:
+120 to 147 CPU-s a corner against about 51 at typical. Attempts, each at
+equal load, typical: model_blocks' steps at most 10 ns, as model_ref's
+(154 to 102 CPU-s for its five transients; gain-8 OUT within 30 uV, tau
+within 1.6 ns at gain 1 and 0.4 ns at gain 8); then its five transients in
+one, rows back to back with the phases repeating every 104 counts and one
+3 us start instead of five (95 to 73 CPU-s). model_check before (a58c1f5)
+and after, side by side on a machine with other runs: 246 and 271
+CPU-s. The planted fault model_tau_swapped reruns model_check at the five
+corners, as wire_load_on_sum did before it moved to g8_block.
+
 ## Sequencer (rtl/seq.sv) and its flow
 
 **A second request during wake-up was lost (review finding R24).** The

@@ -462,14 +462,15 @@ cmp_threshold's dec_ns (LAT to DEC, 5 mV inside the threshold): 2.0 to
 15 ns). The default, for benches with no fit, is the dec_time row's 50 ns.
 
 **model_check's CPU (R27's rows).** Five rows in model_ref instead of two:
-120 to 147 CPU-s a corner against about 51 at typical. Attempts, each at
+108 to 125 CPU-s a corner against about 51 at typical. Attempts, each at
 equal load, typical: model_blocks' steps at most 10 ns, as model_ref's
 (154 to 102 CPU-s for its five transients; gain-8 OUT within 30 uV, tau
 within 1.6 ns at gain 1 and 0.4 ns at gain 8); then its five transients in
 one, rows back to back with the phases repeating every 104 counts and one
-3 us start instead of five (95 to 73 CPU-s). model_check before (a58c1f5)
-and after, side by side on a machine with other runs: 246 and 271
-CPU-s. The planted fault model_tau_swapped reruns model_check at the five
+3 us start instead of five (95 to 73 CPU-s). model_check at typical before
+and after, side by side on a machine with other runs: 246 and 271 CPU-s
+(a58c1f5 against this work), 174 and 188 CPU-s (8e638c0 against this work
+merged with it). The planted fault model_tau_swapped reruns model_check at the five
 corners, as wire_load_on_sum did before it moved to g8_block.
 
 ## Sequencer (rtl/seq.sv) and its flow

@@ -72,19 +72,19 @@ VPD  pd  0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.001u 0)
 VPDB pdb 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * pixel rows: the row driver at 3.6 V, PIX_RST counts 0 to 10 and PIX_TX
-* 32 to 42; each pixel selected from half a clock before its row
+* 32 to 42; one bench pixel, selected from half a clock before row 4,
+* takes each row's charge (drop / CG, CG 0.1348 V/fC) before its reset
 VPIX vpix 0 {3.3 + 0}
 VRST vrst 0 {2.5 + 0}
 VPRST pix_rst 0 pulse(0 {hi} {r4} 2n 2n {10*tc-2n} {tr} 4)
 VPTX  pix_tx  0 pulse(0 {hi} {r4+32*tc} 2n 2n {10*tc-2n} {tr} 4)
-VS4 sel4 0 pwl(0 0 {r4-0.5*tc} 0 {r4-0.5*tc+1n} {hi} {r5-0.5*tc} {hi} {r5-0.5*tc+1n} 0)
-VS5 sel5 0 pwl(0 0 {r5-0.5*tc} 0 {r5-0.5*tc+1n} {hi} {r6-0.5*tc} {hi} {r6-0.5*tc+1n} 0)
-VS6 sel6 0 pwl(0 0 {r6-0.5*tc} 0 {r6-0.5*tc+1n} {hi} {r7-0.5*tc} {hi} {r7-0.5*tc+1n} 0)
-VS7 sel7 0 pwl(0 0 {r7-0.5*tc} 0 {r7-0.5*tc+1n} {hi})
-XPIX4 vpix vrst 0 sel4 pix_rst pix_tx col pixel drop={xe8a} load=0
-XPIX5 vpix vrst 0 sel5 pix_rst pix_tx col pixel drop={xe8b} load=0
-XPIX6 vpix vrst 0 sel6 pix_rst pix_tx col pixel drop={xe8c} load=0
-XPIX7 vpix vrst 0 sel7 pix_rst pix_tx col pixel drop={xe1a} load=0
+VSEL sel 0 pwl(0 0 {r4-0.5*tc} 0 {r4-0.5*tc+1n} {hi})
+.param cg=0.1348
+VQ qref 0 pwl(0 {xe8a/cg}
++ {r5-0.5*tc} {xe8a/cg} {r5-0.5*tc+1n} {xe8b/cg}
++ {r6-0.5*tc} {xe8b/cg} {r6-0.5*tc+1n} {xe8c/cg}
++ {r7-0.5*tc} {xe8c/cg} {r7-0.5*tc+1n} {xe1a/cg})
+XPIX vpix vrst 0 sel pix_rst pix_tx col qref pixelq
 * the bank's column load, on with the pixel rows
 VLDON ldon 0 pwl(0 0 {r4-0.5*tc} 0 {r4-0.5*tc+1n} 1)
 XLOAD col ldon 0 colload

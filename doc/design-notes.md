@@ -576,6 +576,78 @@ about 64 frames bring it to 50 uV. The datasheet tells you to average more
 frames at gain 1. The model column is linear, so column-to-column bow (INL)
 is not in the figure.
 
+## Calibration rows and FPN at unseen inputs (issue 12: R26, R30, R31)
+
+**column_job took VS at count 60.9.** P2 closes again at 61 and stays
+closed, so OUT_A follows COL until SH opens at 101, and COL, kicked by
+Cin's charge at 61, was still moving after 60.9 (0.38 mV on the 1.0 V
+row at typical). Fix: VS at count 100.9. Tried and not kept: VS where SH's
+gate crosses 5 % of its swing; SH's own kick reaches COL through the loop
+from 1.5 ns after the edge at 101 (about 0.1 mV), and a calibration row
+with VTST held constant read a drop of -27 to -61 uV. At typical, g8
+8.01015 to 8.00519, g1 1.00042 unchanged, err_mv 0.5464 to 0.5428, the
+dark row's drop -0.047 to +0.001 mV.
+
+**The calibration rows' load sink cost a quarter of a row's CPU.** The
+bank's switched sink first had 50 mV of compliance (a tanh in a B source):
+a bench column of four calibration rows ran 24.8 to 26.0 CPU-s, against
+19.5 to 21.4 with an ideal switched sink (runs on a shared machine). Fix: an ideal sink switched by a controlled
+source (colload in benches/pixel.spice), as the pixel's own ICOL; the
+selects and the sink switch at the same instant.
+
+**VTST at a fixed 1.6 V moved the gain-8 offset.** column_job's offset
+through VTST against through the pixel, gain 8, input-referred: +36 uV at
+typical (reset level 1.545 V), +292 at slow_cold (1.467 V), -273 at
+fast_hot (1.629 V). Cause: P2's channel charge at its opening (count 31)
+follows COL's level, and at gain 8 C7 keeps 7/8 of it from count 59; at
+gain 1 its weight is 0. In fpn_column (ideal phases) 55 mV of reset level
+moved a column's gain-8 output by 1.22 mV; with VTST's reset level set to
+the pixel's (1.545 V) the two rows agreed within 4 uV of output. Fix: the
+bank's VTST is a dark reference pixel's reset level (reset every row,
+never transferred, its own load) plus the known step, in column_job and
+fpn_column.
+
+**The offset through VTST is still 43 to 180 uV off the pixels' at gain 8
+(open; cal_offset8, limit 50 uV).** With the reset levels matched,
+cal_offset8 is -121.8 uV at typical, -70.9 slow_cold, -180.2 fast_hot,
+-112.9 low_bias, -43.5 high_vdsat; gain 1 agrees within 3.5 uV and both
+gains' gains within 0.003 %. Cause: the comparator's auto-zero release at
+count 30 kicks COL up by about 0.5 mV; P2 opens at 31, when a pixel's
+follower, which pulls down only through its 5 uA load, is still 130 uV
+high, while COL on TST (4 kohm to a stiff VTST) is back within 2 uV
+(typical, column_job rows 1 and 8). The stage keeps COL's level at
+count 31 with weight 7/8 at gain 8 and 0 at gain 1, hence the gain-8
+offset alone. Tried on scratch copies of rtl/seq.sv (not kept; the
+sequencer is not this part's): AZ released at count 28 with P1 at 30, the
+difference 35.6 uV; P1 and AZ both at 29, 62.5 uV (typical, rows 1 and
+8). The difference is the same in every column, so it shifts the
+corrected black level and adds no pattern; model_fpn's dark check row
+carries its column-to-column part. The fix lies in the sequencer's count
+30 to 31 spacing or the comparator's kick.
+
+**model_fpn's first deck with check rows took 503 CPU-s at typical against
+326.** Sixteen columns of four rows (381 us of transient) became eight of
+ten rows (440 us) with six bench pixels. Fix: eight rows (four calibration
+rows, checks at 0, 40 and 90 mV at gain 8 and 1000 mV at gain 1) and one
+bench pixel taking each row's charge from a node (pixelq): 357 us. The
+same machine load, run side by side: 291 CPU-s against main's 297.
+Tried: three gain-1 checks (150, 400, 1000 mV): the gain-1 noise-free
+residue was 4.0, 6.9 and 5.8 uV, the calibration's noise term largest at
+1000 mV (107.6 uV), which the one kept row shows.
+
+**model_fpn's figure now moves with the columns.** Each column's
+coefficients come from the model's calibration (F = 32 noisy frames of
+its transistor rows at zero and 80 mV, zero and 800 mV, through TST) and
+correct its transistor rows at inputs the calibration never saw. At
+typical: 23.03 uV at gain 8 (16.05 uV with a noise-free calibration, 17.17
+uV from the calibration's noise), 309 uV before correction; gain 1 107.9
+uV (4.6 noise-free, 107.9 noise), 2,060 uV before. Five corners, gain 8:
+21.1 to 27.7 uV. Held-out test (a patch not kept): one column given a
+level-dependent offset of 400 uV x (x - 80 mV) / (80 mV)^2, zero at both
+calibration inputs, moved fpn_uvrms from 23.03 to 34.72 uV and the
+noise-free term from 16.05 to 35.61 uV; the dark row, where the offset is
+zero, stayed at 21.56 uV.
+
 ## CI
 
 **ota_loop times out at slow_cold.** In the CI run of 9f9e264 its operating

@@ -8,12 +8,12 @@ IB ib 0 2u
 * column: VR, then a 500 ns ramp down by the drop (counts 32 to 42)
 VR colr 0 1.6
 VSTEP col colr pulse(0 -0.1 0.4u 500n 500n 10u 20u)
-* phases: AZ off at count 30, REF on at 50, LAT on at 55; 1 ns edges.
+* phases: AZ off at count 28, REF on at 50, LAT on at 55; 1 ns edges.
 * t = 0 is count 24: the run starts from its operating point with AZ closed,
-* where 24 more counts of auto-zero change no threshold (150 samples at five
-* corners, CI run of 8244d4c)
-VAZ az 0 pulse({vdd} 0 0.3u 1n 1n 10u 20u)
-VAZB azb 0 pulse(0 {vdd} 0.3u 1n 1n 10u 20u)
+* where more counts of auto-zero change no threshold (with AZ off at count
+* 30: 150 samples at five corners, CI run of 8244d4c)
+VAZ az 0 pulse({vdd} 0 0.2u 1n 1n 10u 20u)
+VAZB azb 0 pulse(0 {vdd} 0.2u 1n 1n 10u 20u)
 VREF ref 0 pulse(0 {vdd} 1.3u 1n 1n 0.5u 20u)
 VREFB refb 0 pulse({vdd} 0 1.3u 1n 1n 0.5u 20u)
 VLAT lat 0 pulse(0 {vdd} 1.55u 1n 1n 0.25u 20u)

@@ -40,7 +40,7 @@ XPIX4 vpix vrst 0 sel4 prst ptx col pixel drop=-0.150 load=0
 * 1.2 V phases on the plan's counts, 1 ns edges, through the column's
 * shifters; each repeats from tl, row after row
 VP1  p1  0 pwl(0 {vddl} {tl} {vddl} {tl+30*tc} {vddl} {tl+30*tc+1n} 0 {tl+102*tc} 0 {tl+102*tc+1n} {vddl} {tl+tr} {vddl}) r={tl}
-VAZ  az  0 pwl(0 {vddl} {tl} {vddl} {tl+30*tc} {vddl} {tl+30*tc+1n} 0 {tl+102*tc} 0 {tl+102*tc+1n} {vddl} {tl+tr} {vddl}) r={tl}
+VAZ  az  0 pwl(0 {vddl} {tl} {vddl} {tl+28*tc} {vddl} {tl+28*tc+1n} 0 {tl+102*tc} 0 {tl+102*tc+1n} {vddl} {tl+tr} {vddl}) r={tl}
 VP2  p2  0 pwl(0 {vddl} {tl} {vddl} {tl+31*tc} {vddl} {tl+31*tc+1n} 0 {tl+61*tc} 0 {tl+61*tc+1n} {vddl} {tl+tr} {vddl}) r={tl}
 VREF ref 0 pwl(0 0 {tl} 0 {tl+50*tc} 0 {tl+50*tc+1n} {vddl} {tl+60*tc} {vddl} {tl+60*tc+1n} 0 {tl+tr} 0) r={tl}
 VLAT lat 0 pwl(0 0 {tl} 0 {tl+55*tc} 0 {tl+55*tc+1n} {vddl} {tl+60*tc} {vddl} {tl+60*tc+1n} 0 {tl+tr} 0) r={tl}

@@ -46,7 +46,7 @@ endmodule
 """
 NAMES = ["ROW_START", "PIX_RST", "P1", "AZ", "P2", "PIX_TX", "REF", "LAT", "G1", "SH",
          "VALID", "GAIN", "TST", "OVR", "READY"]
-ADAPTIVE = ["ROW_START", "PIX_RST", "P1, AZ", "P2", "PIX_TX", "REF", "LAT", "G1", "SH",
+ADAPTIVE = ["ROW_START", "PIX_RST", "AZ", "P1", "P2", "PIX_TX", "REF", "LAT", "G1", "SH",
             "VALID", "GAIN", "READY"]
 CAL = ["ROW_START", "PIX_RST", "PIX_TX", "TST", "G1", "VALID", "GAIN", "OVR"]
 

@@ -191,7 +191,9 @@ module seq #(
       p2_d = 1'b1;  // idle auto-zero with Cin on the column
     end else if (state_d == S_ROW) begin
       p1_d   = (cnt_d < 7'd30) || (cnt_d >= 7'd102);
-      az_d   = p1_d;
+      // AZ releases two counts before P1: its kick on COL has settled
+      // through the pixel's follower by the time P2 opens at count 31
+      az_d   = (cnt_d < 7'd28) || (cnt_d >= 7'd102);
       p2_d   = (cnt_d < 7'd31) || (cnt_d >= 7'd61);
       g1_d   = (cnt_d < 7'd59) || (cnt_d >= 7'd102) || !gain8_d;
       ref_d  = (cnt_d >= 7'd50) && (cnt_d < 7'd60);

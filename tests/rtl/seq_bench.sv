@@ -236,7 +236,7 @@ module seq_bench;
     end else if (m_state == R_ROW) begin
       e_prst = n < 10 && !m_cal;          // on at 0, off at 10; none in calibration
       e_p1 = n < 30 || n >= 102;          // off at 30, back at 102
-      e_az = e_p1;
+      e_az = n < 28 || n >= 102;          // off at 28, back at 102
       e_p2 = n < 31 || n >= 61;           // off at 31, on at 61
       e_ptx = n >= 32 && n < 42 && !m_cal; // 32 to 42
       e_tst = m_cal;                      // the whole calibration row

@@ -37,8 +37,11 @@ that produced it.
 - **Reset (counts 0 to 30).** P1 closes the OTA in unity feedback and shorts
   Cf and C7. Cin samples the column's reset level VR. At the same time the
   comparator auto-zeroes with Cs on the column and Cr on VTH.
-- **Reset sampled (counts 30, 31).** P1 opens, then P2 opens. The charge on
-  the summing node SUM is now fixed, and Cin's far plate floats.
+- **Reset sampled (counts 28 to 31).** AZ opens at count 28, and the
+  comparator holds the reset level on Cs. Its switches kick the column by
+  about 0.5 mV, which the pixel's follower pulls back before P2 opens. P1
+  opens at count 30, then P2 at 31. The charge on the summing node SUM is
+  now fixed, and Cin's far plate floats.
 - **Transfer and decision (counts 32 to 60).** The row driver pulses PIX_TX
   and the column falls by the signal. REF moves Cr's far plate from VTH to
   VSS, and LAT fires the latch. The comparator thus asks whether the drop is
@@ -57,7 +60,8 @@ The gain mode comes with each ROW_START on GMODE[1:0]. In adaptive mode
 (00 or 11) the comparator's decision picks the gain. GMODE 01 forces gain 1
 and 10 forces gain 8. The comparator runs in every mode, so at forced gain 8
 OVR tells you that the drop was above VTH and the sample may be clipped: at
-gain 8 a drop above about 0.13 V drives OUT_A into the OTA's output rail.
+gain 8 a drop above about 0.15 V takes OUT_A past the OTA's linear range
+(2.1 V), and about 0.3 V drives it to VDDA.
 CAL = 1 with a ROW_START makes a calibration row. No pixel is reset or
 transferred (PIX_RST and PIX_TX stay low), and the test gate TST connects
 the bank's test line VTST to COL for the whole row.
@@ -171,7 +175,8 @@ row with no gap.
 |---|---|
 | 0 | P1, P2, G1, AZ on; REF off; PIX_RST on (not in a calibration row); TST on in a calibration row; SH off, CL on |
 | 10 | PIX_RST off; the column settles to VR |
-| 30 | P1 off, AZ off: VR held on Cin and Cs |
+| 28 | AZ off: VR held on Cs |
+| 30 | P1 off: VR held on Cin |
 | 31 | P2 off: Cin's far plate floats |
 | 32 to 42 | PIX_TX on (not in a calibration row): the column falls to VS |
 | 50 | REF on |
@@ -197,7 +202,8 @@ An adaptive row that takes gain 8 (DEC 20 ns after LAT):
 count        0         10        20        30        40        50        60        70        80        90        100    
 ROW_START  __~_______________________________________________________________________________________________________~__
 PIX_RST    __~~~~~~~~~~_________________________________________________________________________________________________
-P1, AZ     ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~________________________________________________________________________~~~~~
+AZ         ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~__________________________________________________________________________~~~~~
+P1         ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~________________________________________________________________________~~~~~
 P2         ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~______________________________~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 PIX_TX     __________________________________~~~~~~~~~~_________________________________________________________________
 REF        ____________________________________________________~~~~~~~~~~_______________________________________________
@@ -309,10 +315,11 @@ starts from the same level in the calibration rows.
 - At gain 1 the output is linear past full scale: a 1.13 V drop holds about
   VCM + 1.13 V. Over-range is not clipped at gain 1; the pixel's own range
   bounds it.
-- At forced gain 8, a drop above about 0.13 V drives OUT_A into the OTA's
-  rail and the sample is clipped; OVR flags every such row. The hold
-  capacitor is then left near VDDA - 0.3 V, and the next row's settling
-  starts from there (section 8, the recovery row).
+- At forced gain 8, a drop above about 0.15 V takes OUT_A past the OTA's
+  linear range and about 0.3 V clips it at VDDA; OVR flags every row whose
+  drop was above VTH. The hold capacitor is then left at about VDDA, and
+  the next row's settling starts from there (section 8, the recovery
+  row).
 
 ## 7. Calibration and correction
 
@@ -334,9 +341,13 @@ and one constant input, as the seed paper does:
    for gain 8, 01 for gain 1. Select no pixel row, and turn the column
    load off: TST then carries no DC current, and its resistance, which
    changes 15 to 20 % over the column range, cannot bend the known input.
-2. Hold VTST at the reset level (about 1.6 V) until count 31, then step it
+2. Hold VTST at the pixels' reset level until count 31, then step it
    down by the known input before count 50 and hold it to count 101: zero
-   and about 50 mV at gain 8, zero and about 500 mV at gain 1.
+   and one input near the top of the gain's range, for example 80 mV at
+   gain 8 and 800 mV at gain 1. Take the reset level from a dark reference
+   pixel, reset every row: P2's charge at count 31 follows the column's
+   level, so a fixed 1.6 V puts up to 0.3 mV of gain-8 offset between the
+   calibration and the pixel rows (design notes).
 3. Average F frames of each input. A frame carries the temporal noise of
    section 8; F = 32 brings it down by 5.7.
 4. Per gain, from the two averages Y1 (input x1 = 0) and Y2 (input x2):

@@ -657,8 +657,8 @@ bank's VTST is a dark reference pixel's reset level (reset every row,
 never transferred, its own load) plus the known step, in column_job and
 fpn_column.
 
-**The offset through VTST is still 43 to 180 uV off the pixels' at gain 8
-(open; cal_offset8, limit 50 uV).** With the reset levels matched,
+**The offset through VTST was 43 to 180 uV off the pixels' at gain 8
+(cal_offset8, limit 50 uV; fixed below).** With the reset levels matched,
 cal_offset8 is -121.8 uV at typical, -70.9 slow_cold, -180.2 fast_hot,
 -112.9 low_bias, -43.5 high_vdsat; gain 1 agrees within 3.5 uV and both
 gains' gains within 0.003 %. Cause: the comparator's auto-zero release at
@@ -674,6 +674,14 @@ difference 35.6 uV; P1 and AZ both at 29, 62.5 uV (typical, rows 1 and
 corrected black level and adds no pattern; model_fpn's dark check row
 carries its column-to-column part. The fix lies in the sequencer's count
 30 to 31 spacing or the comparator's kick.
+
+Fix: the sequencer releases AZ at count 28, two counts before P1 (P1 and P2
+unchanged), so the comparator's kick on COL has settled through the pixel's
+follower when P2 opens. cmp_threshold and model_blocks open AZ at count 28
+too. column_job, one run a corner: cal_offset8 26.4 uV typical, 14.4
+slow_cold, 42.7 fast_hot, 22.2 low_bias, 15.4 high_vdsat; every other row
+of column_job met; cmp_threshold at typical, 30 samples, 97.405 to
+103.079 mV, the same to the last digit as with AZ at count 30.
 
 **model_fpn's first deck with check rows took 503 CPU-s at typical against
 326.** Sixteen columns of four rows (381 us of transient) became eight of

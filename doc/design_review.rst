@@ -4,7 +4,11 @@ Sakavel review table
 This table lists every finding of the design review. R1 to R13 come from the
 review of the plan, R14 to R20 from its section Review of the first landing,
 and R21 to R24 from its section Review of the remaining plan. After them come
-the cases of the second review of the plan (filed as an issue) that held. For
+the cases of the second review of the plan (filed as an issue) that held,
+then R25 to R29 and the minor items from the section Review of the landings
+of the core drawn, the model and the sequencer bench, and R30 and R31 from
+its Review of the plan past the specification (R32 and R33 belong to the
+next issue's drawing). For
 each finding you get the failing case, its severity as judged at a design
 review, the fix (or why there is none yet), the bench and row that guard it,
 and the latest result with the run that gave it.
@@ -26,6 +30,9 @@ How to read the results:
 - *CI run of 43a7b7a* means the same on that later commit, with every row
   measured at every corner again (ota_loop's transient start); R2, R4, R9,
   R15, R18 and R22 to R24 quote it.
+- *CI run of da8cc3e* means `.ci/run` on a clean clone of that commit,
+  with the calibration mode, the model's new rows and the live noise
+  events; R25 to R31 and the minor items quote it.
 - You can run the whole table yourself with `make test`. Each run writes every
   row's figure to build/signoff/sakavel/spec/table.md.
 
@@ -382,3 +389,111 @@ sample (design notes, section Blocks built by helpers).
      - Met: 75.0 deg (NMOS input), 77.6 deg (PMOS input), auto-zero
        92.7 deg (third whole run). With the bias cell's currents at
        low_bias: 76.4 and 79.6 deg (see R18).
+   * - R25 The noise row passes at slow_cold on a dead OTA
+     - At slow_cold (85 C), extracted core, the P2 and G1 events solved to a
+       second state with the OTA off (tail at VDDA, OUT_A 0.525 and
+       0.331 V): 77.4 uV against 96.5 on the schematic. The deck had no
+       operating point at 27 C.
+     - high
+     - The amplify state is solved once and its nodes become nodesets for
+       every event; each event prints OUT_A, SUM and the tail, and
+       benches/cds_noise.py refuses an event away from VCM, a tail near
+       VDDA or a transient fallback (68fe87e).
+     - cds_noise at five corners (row noise_g8, at 85 C) and at typical's
+       27 C (row noise_27c).
+     - Met: 94.7 to 105.8 uV at 85 C over five corners, slow_cold 95.0 (schematic 96.5); 90.7 uV at 27 C (CI run of da8cc3e). Dead states refused on hand-made copies (design
+       notes, R25).
+   * - R26 The FPN figure is the calibration's noise
+     - Sixteen columns fitted at exactly the calibration inputs of a linear
+       model: 24.16 uV at typical with no mismatch at all.
+     - high
+     - model_fpn calibrates each column through TST at zero and one input a
+       gain (F = 32 noisy frames) and corrects that column's transistor rows
+       at 0, 40 and 90 mV (gain 8) and 1000 mV (gain 1), inputs the
+       calibration never saw; eight columns a corner. It prints the
+       noise-free (bow) and calibration-noise terms apart and the figure
+       before correction.
+     - model_fpn, row fpn (stretch), five corners.
+     - Met: 21.1 to 27.7 uV over five corners; at typical 23.0, of it 16.1 from each column's bow and 17.2 from the calibration's noise, 309 uV before correction (CI run of da8cc3e). A held-out level-dependent offset in one column
+       moved the typical figure from 23.03 to 34.72 uV (by hand, design
+       notes).
+   * - R27 model_check compares the model at gain 8 and 50 mV only
+     - Gain 1 x 1.05, its offset + 20 mV, its tau x 10, the threshold at 60
+       or 140 mV, the gain-8 offset + 1.9 mV and no settling at all passed
+       every row.
+     - high
+     - model_ref's five rows (0, 50, 90, 110, 400 mV) with OUT_A read while
+       settling; the model starts from the held sample, clips OUT_A at the
+       levels model_blocks drives it to, and takes the decision delay from
+       cmp_threshold.
+     - model_check: rows model_dark, model_gain1_err, model_bits,
+       model_settle at five corners; fault model_tau_swapped aimed at
+       model_settle.
+     - Met: dark row 0.15 to 0.30 mV, gain-1 rows 0.11 to 0.16 mV, 0 bit errors, settling 0.83 to 12.60 mV (CI run of da8cc3e). Fault model_tau_swapped caught (CI run of da8cc3e). Each
+       perturbation of the finding failed a row at five corners on the
+       stored runs (design notes, Model).
+   * - R28 CI asks for more cores than it has
+     - model_fpn and model_check ran two or three simulators inside one of
+       signoff's job slots; CI used 225 CPU-minutes or more.
+     - medium
+     - Command benches simulate one at a time; .ci/run prints the run's wall
+       and CPU time; the design notes keep a per-bench CPU table.
+     - .ci/run's printed CPU and wall time.
+     - The CI run of 87e5216: 56.7 minutes and 242.2 CPU-minutes on 8
+       cores, other simulations sharing the machine. Over the project's
+       budget of 120 and the issue's 150: on signoff/pending
+       (ci:cpu_minutes).
+   * - R29 The datasheet is not enough to design a bank from
+     - No outline, OUT's read window, droop and load, a wrong output range,
+       READY as the RTL does not do it, no power-on sequence, supply
+       rejection, loads or I/O timing, and no way to run the calibration.
+     - medium
+     - doc/datasheet.md sections 2 to 7: outline as drawn, pins with their
+       loads, power-on, timing diagrams drawn from rtl/seq.sv, I/O timing
+       from flow/constraint.sdc, reading OUT, the calibration procedure with
+       GMODE, CAL and VTST.
+     - column_power (VDDL, VCM, VTH currents), seq_flow (the sequencer's
+       power), `make psrr`, sh_hold, the results tables from CI.
+     - Written from CI run of da8cc3e; supply rejection from `make psrr` (typical, on the
+       tree of edebc50): 73 uV input-referred for a 100 mV step in the
+       transfer.
+   * - R30 A calibration row through TST measures another input
+     - With the column load on, TST drops 15 to 20 mV and bends a 500 mV
+       step by about 0.5 % of gain 1.
+     - high
+     - In a calibration row no pixel is selected and the bank turns the load
+       off; VTST's reset level comes from a dark reference pixel; AZ
+       releases at count 28 so that its kick on COL has settled through a
+       pixel's follower when P2 opens (da8cc3e).
+     - column_job's calibration rows: cal_gain8, cal_gain1, cal_offset8,
+       cal_offset1, cal_flags, cal_recovery, cal_recovery_step at five
+       corners.
+     - Met: gains within 0.0019 %, offsets 14.4 to 42.7 uV (gain 8) and -5.7 to 0.1 uV (gain 1), 0 wrong flags, the recovery row within 1.14 uV of the dark row from 2.10 to 2.70 V above it; before the AZ change cal_offset8 read -43 to -180 uV (CI run of 87e5216) (CI run of da8cc3e).
+   * - R31 The planned content does not fit CI's CPU
+     - model_fpn alone was about 59 CPU-minutes; unseen inputs, calibration
+       rows, model rows and a 27 C noise run add more.
+     - medium
+     - model_fpn trades columns for inputs (eight columns, eight rows, no
+       more transient than before); calibration rows share column_job's
+       transient; model_blocks runs one transient; the wire-load fault aims
+       at a short bench; cds_noise no longer steps its operating points.
+     - .ci/run's printed CPU time.
+     - Not met: see R28.
+   * - Minor items of the third review
+     - The co-simulation path is lower-cased; a constant 20 ns decision
+       delay in the model; no late DEC in seq_bench; requests in the release
+       edges dropped with no MISS; flow/run.sh passed a non-numeric report;
+       seq_reset sampled at 32 instants; the wire loads' meaning; column_job
+       took VS at count 60.9.
+     - low
+     - `make build` refuses a path with capitals; the model's TDEC comes
+       from cmp_threshold; seq_bench delays DEC by 1 to 140 ns in directed
+       cases and its stream; release-edge requests get a MISS; flow/run.sh
+       clears its reports and fails on a value that is not a count;
+       seq_reset checks every edge after the first release; cds.spice's
+       wire loads say what they stand for; VS at count 100.9. The sinks'
+       centroid waits for the OTA's redraw (next issue).
+     - seq_bench, seq_reset, seq_flow, model_check, column_job.
+     - seq_bench 0 failed checks, seq_reset 0 unknown outputs, seq_flow 0
+       violations (CI run of da8cc3e). Without the synchroniser (raw DEC) 717 failed
+       checks, with a third flop 248 (Icarus, by hand).

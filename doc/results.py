@@ -27,6 +27,18 @@ ROWS = [
     ("fpn", "Residual column FPN after correction (stretch)", "<= 50", "uV", 1),
     ("job_err", "Worst row error, input-referred (project)", "<= 5", "mV", 2),
     ("ipd_drift", "Power-down current drift (project)", "<= 20", "%", 1),
+    ("noise_27c", "Input-referred noise at gain 8, 27 C (project, estimate)", "<= 150", "uV", 1),
+    ("model_dark", "Model against transistors, dark row (project)", "<= 1", "mV", 3),
+    ("model_gain1_err", "Model against transistors, gain-1 rows (project)", "<= 1", "mV", 3),
+    ("model_bits", "Model against transistors, gain bits (project)", "0", "", 0),
+    ("model_settle", "Model against transistors, OUT_A while settling (project)", "<= 20", "mV", 2),
+    ("cal_gain8", "Gain 8 through VTST against through the pixel (project)", "+/- 0.05", "%", 4),
+    ("cal_gain1", "Gain 1 through VTST against through the pixel (project)", "+/- 0.05", "%", 4),
+    ("cal_offset8", "Gain-8 offset through VTST against through the pixel (project)", "+/- 50", "uV", 1),
+    ("cal_offset1", "Gain-1 offset through VTST against through the pixel (project)", "+/- 50", "uV", 1),
+    ("cal_flags", "Wrong GAIN or OVR flags, fifteen rows (project)", "0", "", 0),
+    ("cal_recovery", "Row after a clipped gain-8 row against a dark row (project)", "+/- 100", "uV", 2),
+    ("cal_recovery_step", "Clipped row's held output above the recovery row's (project)", ">= 1.8", "V", 2),
 ]
 
 

@@ -114,17 +114,17 @@ fixed heights, so that slices join by abutment.
 | PIX_RST, PIX_TX | out | 1.2 V | reset and transfer requests to the row driver | |
 | DEC | out | 1.2 V | the comparator's raw decision, for test | a flop input |
 
-The loads on VCM and VTH are from column_power at typical (the CI run named
-in section 8): the mean current over a row and the largest instantaneous
+The loads on VCM and VTH are from column_power at typical (the CI run of
+da8cc3e): the mean current over a row and the largest instantaneous
 current, drawn as charge at the switching edges. Size the bank's VCM and VTH
 buffers for N columns switching together. COL's capacitance is that of the
 schematic's capacitors; the switches' junctions add a few fF.
 
 **VDDL current.** The nine level shifters draw 0.02 uA from VDDL at typical
-(column_power). The sequencer's cells draw 53 uW at the slow library corner
-and 81 uW at the fast one at 20 MHz: OpenROAD's power report after routing,
-with the flow's default switching activity, so an estimate (seq_flow, same
-run).
+(column_power). The sequencer's cells draw 53.3 uW at the slow library
+corner and 81.3 uW at the fast one at 20 MHz: OpenROAD's power report after
+routing, with the flow's default switching activity, so an estimate
+(seq_flow). Both from the CI run of da8cc3e.
 
 ## 3. Operating conditions
 
@@ -277,7 +277,7 @@ Wake-up proceeds as follows:
    edge that sampled PD low, is served at once with its own GMODE and CAL:
    its count 0 is the edge that ends wake-up, and READY stays low.
 3. The first sample is held 3.0 + 5.05 = 8.05 us after PD is sampled low
-   (column_wake, 8.05 us at every corner in the CI run of 43a7b7a). This
+   (column_wake, 8.05 us at every corner in the CI run of da8cc3e). This
    holds even if the hold capacitor starts from 0 V after a long
    power-down.
 
@@ -292,7 +292,7 @@ when rows run back to back. GAIN and OVR hold over the same window.
 
 **Droop.** The hold switch leaks the sample away by at most 0.09 mV in
 10 us, at fast_hot (85 C); under 0.01 mV at the other corners (sh_hold,
-CI run of 8244d4c). Over a 3.2 us window that is under 0.03 mV.
+CI run of da8cc3e). Over a 3.2 us window that is under 0.03 mV.
 
 **Load.** Until a column select and buffer are designed, anything you
 connect to OUT shares the 1 pF. A bus of capacitance Cb that starts at Vb
@@ -372,49 +372,61 @@ SH, and gives Yc from the coefficients eg8, eo8, eg1, eo1.
 
 ## 8. Results
 
-These are the figures of the CI run of 8244d4c (`.ci/run` on a clean clone, 2026-12-23). `make test` ran `signoff run` on every
+These are the figures of the CI run of da8cc3e (`.ci/run` on a clean clone, 2026-12-23). `make test` ran `signoff run` on every
 configuration in `signoff/`. Each row is the specification's limit unless it
 says "project"; the noise is an estimate from .noise that counts each
 sampling event with its own weight.
 
 <!-- results: made by doc/results.py; do not edit by hand -->
 
-Every row at every corner: the CI run of 8244d4c (.ci/run on a clean clone, 2026-12-23). The OTA and the capacitor array
+Every row at every corner: the CI run of da8cc3e (.ci/run on a clean clone, 2026-12-23). The OTA and the capacitor array
 are simulated from their extracted layouts; the other blocks from their schematics.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | low_bias | high_vdsat |
 |---|---|---|---|---|---|---|---|
 | Gain-decision threshold, mean +/- 3 sigma (30 samples) | 80 to 120 | mV | 97.4 to 103.1 | 97.6 to 102.6 | 97.1 to 103.9 | 97.4 to 102.9 | 97.6 to 102.6 |
 | Gain-8 settling to 0.8 mV of a 0.8 V step | <= 2 | us | 0.591 | 0.659 | 0.483 | 0.620 | 0.632 |
-| Gain-8 output offset, sigma (30 samples) | <= 4 | mV | 1.40 |  |  |  |  |
-| Input-referred noise at gain 8, 85 C (estimate) | <= 150 | uV | 99.8 | 77.4 | 105.8 | 94.7 | 94.7 |
+| Gain-8 output offset, sigma (30 samples) | <= 4 | mV | 1.43 |  |  |  |  |
+| Input-referred noise at gain 8, 85 C (estimate) | <= 150 | uV | 99.8 | 95.0 | 105.8 | 94.7 | 94.7 |
 | Wake-up to a settled first sample | <= 10 | us | 8.05 | 8.05 | 8.05 | 8.05 | 8.05 |
 | Active current, VDDA | <= 80 | uA | 51.9 |  |  |  |  |
-| Power-down current, VDDA | <= 200 | nA |  |  | 2.99 |  |  |
+| Power-down current, VDDA | <= 200 | nA |  |  | 3.26 |  |  |
 | OTA phase margin, least loop state | >= 60 | deg | 64.4 | 65.2 | 63.3 | 65.2 | 63.3 |
 | Bias start-up | starts | us | 0.37 | 0.39 | 0.29 | 0.45 | 0.37 |
-| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0101 | 8.0111 | 8.0105 | 8.0149 | 8.0084 |
-| Whole column, gain at 500 mV | 0.95 to 1.05 | V/V | 1.0004 | 0.9997 | 1.0009 | 0.9999 | 0.9998 |
+| Whole column, gain at 50 mV | 7.6 to 8.4 | V/V | 8.0052 | 8.0037 | 8.0066 | 8.0064 | 8.0043 |
+| Whole column, gain at 500 mV | 0.95 to 1.05 | V/V | 1.0004 | 0.9997 | 1.0008 | 0.9999 | 0.9998 |
 | Whole column, gain-bit errors | 0 |  | 0 | 0 | 0 | 0 | 0 |
-| Model against transistors at 50 mV | <= 2 | mV | 0.03 | 0.10 | 0.14 | 0.27 | 0.09 |
+| Model against transistors at 50 mV | <= 2 | mV | 0.04 | 0.10 | 0.15 | 0.27 | 0.10 |
 | Gain-8 INL, 0 to 0.8 V (stretch) | <= 0.5 | mV | 0.051 | 0.034 | 0.063 | 0.079 | 0.028 |
-| Residual column FPN after correction (stretch) | <= 50 | uV | 24.2 | 18.7 | 25.6 | 22.9 | 22.9 |
-| Worst row error, input-referred (project) | <= 5 | mV | 0.55 | 0.35 | 0.83 | 0.41 | 0.37 |
-| Power-down current drift (project) | <= 20 | % | 43.9 | 69.2 | 2.7 | 38.4 | 36.0 |
+| Residual column FPN after correction (stretch) | <= 50 | uV | 23.0 | 26.2 | 27.7 | 23.7 | 21.1 |
+| Worst row error, input-referred (project) | <= 5 | mV | 0.54 | 0.35 | 0.71 | 0.41 | 0.33 |
+| Power-down current drift (project) | <= 20 | % | 43.1 | 69.1 | 2.4 | 36.9 | 34.4 |
+| Input-referred noise at gain 8, 27 C (project, estimate) | <= 150 | uV | 90.7 |  |  |  |  |
+| Model against transistors, dark row (project) | <= 1 | mV | 0.276 | 0.148 | 0.300 | 0.181 | 0.218 |
+| Model against transistors, gain-1 rows (project) | <= 1 | mV | 0.126 | 0.106 | 0.155 | 0.112 | 0.155 |
+| Model against transistors, gain bits (project) | 0 |  | 0 | 0 | 0 | 0 | 0 |
+| Model against transistors, OUT_A while settling (project) | <= 20 | mV | 6.24 | 12.60 | 2.24 | 10.63 | 0.83 |
+| Gain 8 through VTST against through the pixel (project) | +/- 0.05 | % | -0.0018 | 0.0006 | 0.0016 | 0.0003 | 0.0019 |
+| Gain 1 through VTST against through the pixel (project) | +/- 0.05 | % | 0.0002 | 0.0003 | 0.0009 | 0.0007 | 0.0003 |
+| Gain-8 offset through VTST against through the pixel (project) | +/- 50 | uV | 26.4 | 14.4 | 42.7 | 22.2 | 15.4 |
+| Gain-1 offset through VTST against through the pixel (project) | +/- 50 | uV | -4.1 | -4.5 | -1.9 | -5.7 | 0.1 |
+| Wrong GAIN or OVR flags, fifteen rows (project) | 0 |  | 0 | 0 | 0 | 0 | 0 |
+| Row after a clipped gain-8 row against a dark row (project) | +/- 100 | uV | 0.25 | -1.14 | 0.12 | -0.06 | 0.14 |
+| Clipped row's held output above the recovery row's (project) | >= 1.8 | V | 2.40 | 2.10 | 2.70 | 2.10 | 2.10 |
 
-Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the tree of 8244d4c, 2026-12-23 (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
-Extracted and model: the CI run of 8244d4c (.ci/run on a clean clone, 2026-12-23). Model figures are the real-number model's, with
+Schematic against extracted against model, corner by corner. Schematic: `signoff sim signoff/sakavel.toml cds_settle cds_noise model_check --schematic` on the tree of da8cc3e, 2026-12-23 (ota_loop's nodesets name the extracted OTA's nets, so it has no schematic run).
+Extracted and model: the CI run of da8cc3e (.ci/run on a clean clone, 2026-12-23). Model figures are the real-number model's, with
 the parameters that model_check fitted at that corner.
 
 **typical**
 
 | Figure | Schematic | Extracted | Model |
 |---|---|---|---|
-| Gain-8 settling, us | 0.519 | 0.591 | 0.704 (7 tau) |
+| Gain-8 settling, us | 0.519 | 0.591 | 0.702 (7 tau) |
 | OTA phase margin, deg |  | 64.4 | |
 | Noise at gain 8, 85 C, uV | 101.9 | 99.8 | |
-| OUT at a 50 mV row, V | 1.29754 | 1.29798 | 1.29801 |
-| Gain 8, V/V | | 8.0101 | 8.0166 |
+| OUT at a 50 mV row, V | 1.29671 | 1.29719 | 1.29723 |
+| Gain 8, V/V | | 8.0052 | 8.0165 |
 | Gain 1, V/V | | 1.0004 | 1.0006 |
 | Threshold, mV | | | 100.21 |
 
@@ -422,11 +434,11 @@ the parameters that model_check fitted at that corner.
 
 | Figure | Schematic | Extracted | Model |
 |---|---|---|---|
-| Gain-8 settling, us | 0.588 | 0.659 | 0.787 (7 tau) |
+| Gain-8 settling, us | 0.588 | 0.659 | 0.786 (7 tau) |
 | OTA phase margin, deg |  | 65.2 | |
-| Noise at gain 8, 85 C, uV | 96.5 | 77.4 | |
-| OUT at a 50 mV row, V | 1.30241 | 1.30194 | 1.30184 |
-| Gain 8, V/V | | 8.0111 | 8.0120 |
+| Noise at gain 8, 85 C, uV | 96.5 | 95.0 | |
+| OUT at a 50 mV row, V | 1.30189 | 1.30144 | 1.30134 |
+| Gain 8, V/V | | 8.0037 | 8.0121 |
 | Gain 1, V/V | | 0.9997 | 1.0003 |
 | Threshold, mV | | | 100.09 |
 
@@ -434,23 +446,23 @@ the parameters that model_check fitted at that corner.
 
 | Figure | Schematic | Extracted | Model |
 |---|---|---|---|
-| Gain-8 settling, us | 0.417 | 0.483 | 0.627 (7 tau) |
+| Gain-8 settling, us | 0.417 | 0.483 | 0.626 (7 tau) |
 | OTA phase margin, deg |  | 63.3 | |
 | Noise at gain 8, 85 C, uV | 108.5 | 105.8 | |
-| OUT at a 50 mV row, V | 1.29212 | 1.29352 | 1.29366 |
-| Gain 8, V/V | | 8.0105 | 8.0198 |
-| Gain 1, V/V | | 1.0009 | 1.0010 |
+| OUT at a 50 mV row, V | 1.29092 | 1.29237 | 1.29252 |
+| Gain 8, V/V | | 8.0066 | 8.0197 |
+| Gain 1, V/V | | 1.0008 | 1.0010 |
 | Threshold, mV | | | 100.44 |
 
 **low_bias**
 
 | Figure | Schematic | Extracted | Model |
 |---|---|---|---|
-| Gain-8 settling, us | 0.548 | 0.620 | 0.773 (7 tau) |
+| Gain-8 settling, us | 0.548 | 0.620 | 0.771 (7 tau) |
 | OTA phase margin, deg |  | 65.2 | |
 | Noise at gain 8, 85 C, uV | 96.5 | 94.7 | |
-| OUT at a 50 mV row, V | 1.30164 | 1.30182 | 1.30155 |
-| Gain 8, V/V | | 8.0149 | 8.0130 |
+| OUT at a 50 mV row, V | 1.30085 | 1.30107 | 1.30079 |
+| Gain 8, V/V | | 8.0064 | 8.0130 |
 | Gain 1, V/V | | 0.9999 | 1.0005 |
 | Threshold, mV | | | 100.15 |
 
@@ -458,23 +470,22 @@ the parameters that model_check fitted at that corner.
 
 | Figure | Schematic | Extracted | Model |
 |---|---|---|---|
-| Gain-8 settling, us | 0.565 | 0.632 | 0.769 (7 tau) |
+| Gain-8 settling, us | 0.565 | 0.632 | 0.767 (7 tau) |
 | OTA phase margin, deg |  | 63.3 | |
 | Noise at gain 8, 85 C, uV | 96.5 | 94.7 | |
-| OUT at a 50 mV row, V | 1.29947 | 1.29931 | 1.29940 |
-| Gain 8, V/V | | 8.0084 | 8.0153 |
+| OUT at a 50 mV row, V | 1.29913 | 1.29899 | 1.29909 |
+| Gain 8, V/V | | 8.0043 | 8.0150 |
 | Gain 1, V/V | | 0.9998 | 1.0002 |
 | Threshold, mV | | | 100.09 |
 
 <!-- end of results -->
 
-Two figures need a word. ota_loop finds its operating point by a
-transient from zero wherever its first Newton iteration fails (slow_cold
-and fast_hot in that run), and signoff notes that fallback. At slow_cold the point
-agrees with the one that gmin stepping found after half an hour (design
-notes, section CI). At slow_cold the noise run also converged only through
-ngspice's transient fallback (signoff's note); its 77 uV sits well below
-the other corners, so take fast_hot's 105.8 uV as the worst case.
+One figure needs a word. ota_loop finds its operating point by a
+transient from zero wherever its first Newton iteration fails, and signoff
+notes that fallback. At slow_cold the point agrees with the one that gmin
+stepping found after half an hour (design notes, section CI). The noise
+estimate no longer falls back: every sampling event solves from the
+amplify state and is checked live (review finding R25).
 
 The model's settling figure is 7 tau of its fitted time constant; the
 transistors' settling also holds the OTA's slew, so the two differ. The
@@ -482,20 +493,29 @@ gain-1 time constant is fitted between the 10 % and 1 % bands of a 0.2 V
 step, which the gain-1 loop does not cross as a single pole; treat it as a
 band fit, not a pole.
 
-Logic, judged once (no analog corner bears on it):
+Logic, judged once (no analog corner bears on it), same run:
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Sequencer bench, failed checks (Icarus and Verilator) | 0 | 0 | seq_bench: R4, R9 and R24 cases, a scoreboard over 12,000 seeded clocks |
+| Sequencer bench, failed checks (Icarus and Verilator) | 0 | 0 | seq_bench: R4, R9 and R24 cases, every GMODE and CAL, DEC 1 to 140 ns late, a scoreboard over 12,000 seeded clocks |
 | Reset test, unknown outputs (Icarus) | 0 | 0 | seq_reset |
 | Flow: routing and DRC violations | 0 | 0 | seq_flow (`flow/run.sh`): detailed routing plus the kit's minimal KLayout deck, density rules off |
-| Flow: worst slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 0.328 ns | seq_flow, setup and hold |
-| Flow: worst slack, fast corner (1.32 V, -40 C), 5 % derate | >= 0 ns | 0.107 ns | seq_flow, setup and hold |
+| Flow: worst slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 0.332 ns | seq_flow, setup and hold |
+| Flow: worst slack, fast corner (1.32 V, -40 C), 5 % derate | >= 0 ns | 0.109 ns | seq_flow, setup and hold |
 
 At both corners the worst path is a hold check on an output against its
 0 ns minimum budget (flow/constraint.sdc); setup has about 37 ns of slack at
 20 MHz. The sequencer takes about 300 cells and 4,200 um2 of cell area
 (helper run of `flow/run.sh` before 9f9e264).
+
+The fixed-pattern figure (model_fpn, same run) is the spread across eight
+columns simulated with mismatch of each column's corrected error at 0, 40
+and 90 mV (gain 8) and 1000 mV (gain 1), inputs the calibration (through
+TST, F = 32 frames) never saw. At typical, gain 8: 23.03 uV in all, 16.05
+uV of it with a noise-free calibration (each column's bow), 17.17 uV from
+the calibration's noise, and 309 uV before correction. Gain 1: 107.9 uV
+(4.6 noise-free), 2,060 uV before correction, beside the seed paper's
+1.7 mV.
 
 ### Plots
 
@@ -508,7 +528,7 @@ Made by `doc/plots.py` from the output of the CI run of 43a7b7a (`.ci/run` on a 
 | ![Transfer at both gains](transfer.png) | ![Gain-8 settling](settling.png) |
 | Transfer at both gains, typical: the whole column's rows (column_job) on the model's lines (model_check). | Gain-8 settling of a 0.8 V step, extracted core, hold cap from either end (cds_settle). |
 | ![Noise terms](noise.png) | ![Threshold histogram](threshold.png) |
-| Gain-8 noise by sampling event at 85 C, five corners (cds_noise, an estimate from .noise). | Threshold over 30 samples a corner (cmp_threshold) and 100 at typical (make mc). |
+| Gain-8 noise by sampling event at 85 C, five corners (cds_noise, an estimate from .noise; the run of 43a7b7a, whose slow_cold bars came from a dead operating point, R25). | Threshold over 30 samples a corner (cmp_threshold) and 100 at typical (make mc). |
 | ![Offset and gain spread](spread.png) | |
 | Gain-8 offset (cds_offset, 30 samples; make mc, 100) and gain error of both gains (make mc). | |
 

@@ -870,3 +870,27 @@ low_bias), as model_ref's clock edge moved. The CPU, 143.2 minutes, is over
 the budget of 120 and on `signoff/pending`; what is left to try:
 model_blocks' four transients in one (about half a CPU-minute a corner, in
 the rows and in the fault), and a shorter run for the model fault.
+
+Attempt 3 (this issue's work, 2026-12-23): the wire-load fault aims at the
+CDS stage's own gain row (g8_block, cds_settle, half a CPU-minute a corner)
+instead of model_check (about 2.5 CPU-minutes a corner); it still fails
+there, 6.68 against at least 7.6 at typical. cds_noise's events solve
+directly from the amplify state's nodesets (127 to 35 CPU-seconds over
+its runs). model_blocks runs its rows in one transient. model_fpn trades
+sixteen columns of four rows for eight of eight (291 against 297
+CPU-seconds at typical, side by side). Tried and not kept: cmp_threshold
+with every event 0.25 us earlier (a shorter auto-zero before AZ opens),
+30 samples at typical: the same thresholds to the last digit, 3.5 % less
+CPU. What this issue adds: seven calibration rows in column_job (about
+1.8 times its CPU), three more rows in model_ref, the 27 C noise run and
+the model fault, which reruns model_check at five corners.
+The CI run of 87e5216 (`.ci/run` on a clean clone, empty HOME, before
+AZ's release moved to count 28): 56.7 minutes on 8 cores and 242.2
+CPU-minutes, with the helpers' one-bench runs sharing the machine; rows
+32 minutes (column_job 12 to 13.5 minutes a corner, model_fpn and
+model_check 6 to 8), faults 22 (model_tau_swapped's five model_check
+runs). The CPU is over both 120 and 150 after three recorded attempts and
+stays on signoff/pending. What is left to try: a cheaper home for the
+model fault (a row on the model alone, with the transistor rows of
+model_ref at one corner), and column_job's calibration rows in a bench of
+their own with one wake-up and no adaptive rows.

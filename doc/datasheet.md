@@ -245,8 +245,8 @@ MISS still owed, when RST_N falls is dropped with no row and no MISS. MISS
 is high one clock for each dropped request, so two dropped in one clock give
 two clocks of MISS.
 
-**A late decision.** DEC is asynchronous. The comparator decides 2 to 4 ns
-after LAT (cmp_threshold's dec_ns), well before count 57's edge. A DEC that
+**A late decision.** DEC is asynchronous. The comparator decides 2.0 to 4.3 ns
+after LAT (cmp_threshold's dec_ns, the CI run of da8cc3e), well before count 57's edge. A DEC that
 comes after that edge is not seen: in adaptive mode the row takes gain 1,
 which holds any drop; at forced gain 8 the row raises OVR.
 
@@ -255,7 +255,7 @@ library corners with 5 % derate; seq_flow):
 
 | Pins | Budget |
 |---|---|
-| PD, ROW_START, GMODE[1:0], CAL | valid from 0 ns to 40 ns after CLK's rising edge at the macro (10 ns input delay before the next edge; 0 ns hold) |
+| PD, ROW_START, GMODE[1:0], CAL | change no later than 10 ns after CLK's rising edge at the macro and hold through the next rising edge (10 ns input delay, 0 ns hold) |
 | DEC, RST_N | asynchronous; 10 ns of wire from their source, no hold or removal check |
 | Every output | valid within 10 ns of CLK's rising edge; changes no earlier than the edge |
 | CLK | 50 ns period, 0.2 ns of setup uncertainty |

@@ -32,7 +32,9 @@ How to read the results:
   R15, R18 and R22 to R24 quote it.
 - *CI run of da8cc3e* means `.ci/run` on a clean clone of that commit,
   with the calibration mode, the model's new rows and the live noise
-  events; R25 to R31 and the minor items quote it.
+  events; R25 to R31 and the minor items quote its rows. It was stopped
+  during its faults stage; the faults quoted are those of the CI run of
+  87e5216.
 - You can run the whole table yourself with `make test`. Each run writes every
   row's figure to build/signoff/sakavel/spec/table.md.
 
@@ -429,7 +431,7 @@ sample (design notes, section Blocks built by helpers).
      - model_check: rows model_dark, model_gain1_err, model_bits,
        model_settle at five corners; fault model_tau_swapped aimed at
        model_settle.
-     - Met: dark row 0.15 to 0.30 mV, gain-1 rows 0.11 to 0.16 mV, 0 bit errors, settling 0.83 to 12.60 mV (CI run of da8cc3e). Fault model_tau_swapped caught (CI run of da8cc3e). Each
+     - Met: dark row 0.15 to 0.30 mV, gain-1 rows 0.11 to 0.16 mV, 0 bit errors, settling 0.83 to 12.60 mV (CI run of da8cc3e). Fault model_tau_swapped caught (CI run of 87e5216). Each
        perturbation of the finding failed a row at five corners on the
        stored runs (design notes, Model).
    * - R28 CI asks for more cores than it has

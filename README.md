@@ -69,7 +69,9 @@ in every bench that includes them. The pictures are made by
 ## Results
 
 These figures come from `.ci/run` on a clean clone of commit da8cc3e,
-2026-12-23, with an empty HOME; its rows took 29 minutes on 8 cores. The
+2026-12-23, with an empty HOME; its rows took 29 minutes on 8 cores, and
+the run was then stopped during its faults stage, so it gave no faults
+verdict and no CPU total. The
 whole CI run of 87e5216 just before it (the same benches but for AZ's
 release at count 28) took 56.7 minutes and 242.2 CPU-minutes, with other
 simulations sharing the machine.

@@ -104,7 +104,7 @@ corner, and schematic against extracted against model.
 | Active current, VDDA | <= 80 uA | 51.9 uA | typical | extracted core |
 | Power-down current, VDDA | <= 200 nA | 3.26 nA | fast_hot | extracted core |
 | OTA phase margin, least of reset, hold, amplify | >= 60 deg | 63.3 deg | fast_hot | extracted OTA |
-| Bias start-up | starts | 0.45 us | low_bias | schematic |
+| Bias start-up, on PD's release (the only event that starts it) | starts | 0.45 us | low_bias | schematic |
 | Whole column: gain at 50 mV (gain 8) | 7.6 to 8.4 | 8.0066 | fast_hot | extracted core |
 | Whole column: gain at 500 mV (gain 1) | 0.95 to 1.05 | 1.0008 | fast_hot | extracted core |
 | Whole column: gain-bit errors | 0 | 0 | every corner | extracted core |

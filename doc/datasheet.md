@@ -148,8 +148,11 @@ transistors' speed:
 | low_bias | ff | 3.0 V | 1.08 V | -20 C | R high | least bias current |
 | high_vdsat | ss | 3.0 V | 1.08 V | 85 C | R low | least output headroom |
 
-**Power-on.** Every bench powers the macro up this way, so it is the
-sequence that sign-off covers:
+**Power-on.** The bias starts only when PD is released: its start-up
+device is armed by PD alone. Bring VDDA up while RST_N is low or PD is high.
+If VDDA falls while PD is low, raise PD and release it again; otherwise the
+column stays unbiased. Every bench powers the macro up this way, so it is
+the sequence that sign-off covers:
 1. Hold RST_N low and PD high, and run CLK. In reset the sequencer holds the
    analog side powered down (its reset state).
 2. Bring VDDL and VDDA up. The benches ramp both from 0 V in 0.5 us, VDDL
@@ -271,7 +274,8 @@ level shifters draw no crowbar current.
 Wake-up proceeds as follows:
 1. You drop PD. The first CLK edge that samples it low starts a wake-up of
    60 counts (3 us). During those counts the bias starts, with P1, G1 and
-   AZ on and P2 and SH off.
+   AZ on and P2 and SH off. PD's release is the only event that starts
+   the bias (section 3).
 2. At the end of wake-up the macro goes idle and READY rises, unless a
    request is waiting. A ROW_START that came during wake-up, or with the
    edge that sampled PD low, is served at once with its own GMODE and CAL:
@@ -310,8 +314,13 @@ gain error that each column's calibration takes out, as long as the bus
 starts from the same level in the calibration rows.
 
 **Output range.** OUT = VCM + Vos_G + G (VR - VS):
-- A dark row holds about VCM - 2 mV at typical, and down to about VCM - 6 mV
-  with mismatch: take Y from VCM as a signed number.
+- A dark row holds a few mV below VCM. At gain 8, with no mismatch, it
+  holds VCM - 3.2 mV at typical with COL's reset level at 1.545 V, and
+  VCM - 4.0 mV at fast_hot with it at 1.629 V (column_job, row 1, one-bench
+  runs on the tree of d29b185, COL's reset level read in the same deck).
+  The level moves with temperature, the reset level and mismatch; the
+  gain-8 output offset's sigma is 1.43 mV, measured at typical alone
+  (section 8). Take Y from VCM as a signed number and leave room below VCM.
 - At gain 1 the output is linear past full scale: a 1.13 V drop holds about
   VCM + 1.13 V. Over-range is not clipped at gain 1; the pixel's own range
   bounds it.

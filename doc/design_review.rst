@@ -499,9 +499,9 @@ sample (design notes, section Blocks built by helpers).
      - seq_bench 0 failed checks, seq_reset 0 unknown outputs, seq_flow 0
        violations (CI run of da8cc3e). Without the synchroniser (raw DEC) 717 failed
        checks, with a third flop 248 (Icarus, by hand).
-   * - R34 Power-on order; dark level
-     - VDDA up with PD low: no bias. Fast_hot dark row under VCM - 6 mV.
+   * - R34 Power-on; dark level
+     - VDDA up, PD low: no bias. Fast_hot dark row under VCM - 6 mV.
      - medium
-     - Datasheet: release PD again; bound withdrawn.
-     - column_job, row 1.
-     - VCM -3.2 mV typical, -4.0 mV fast_hot (one-bench runs, d29b185).
+     - Datasheet: re-release PD; no bound.
+     - column_job row 1; no VDDA-ramp bench.
+     - VCM -3.2 mV typical, -4.0 mV fast_hot (CI run, 384f3b3).

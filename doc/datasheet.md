@@ -316,8 +316,9 @@ starts from the same level in the calibration rows.
 **Output range.** OUT = VCM + Vos_G + G (VR - VS):
 - A dark row holds a few mV below VCM. At gain 8, with no mismatch, it
   holds VCM - 3.2 mV at typical with COL's reset level at 1.545 V, and
-  VCM - 4.0 mV at fast_hot with it at 1.629 V (column_job, row 1, one-bench
-  runs on the tree of d29b185, COL's reset level read in the same deck).
+  VCM - 4.0 mV at fast_hot with it at 1.629 V (column_job, row 1: OUT in
+  the CI run of 384f3b3; COL's reset level from one-bench runs of a copy of
+  the deck that also prints it, on the tree of d29b185).
   The level moves with temperature, the reset level and mismatch; the
   gain-8 output offset's sigma is 1.43 mV, measured at typical alone
   (section 8). Take Y from VCM as a signed number and leave room below VCM.
